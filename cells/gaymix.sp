@@ -1,0 +1,15 @@
+* GAYMIX top level
+.subckt gaymix vdd vss rfp rfn lop lon ifp ifn trim2 trim1 trim0
+xcore vdd vss rfp rfn lop lon op on vg_rf nb_tail v_locm v_cmref nb_cm cm_s cm_s core
+xbias vdd vss trim2 trim1 trim0 vg_rf nb_tail v_locm v_cmref nb_cm nb_sf bias
+xbufp vdd vss op ifp nb_sf ifbuf
+xbufn vdd vss on ifn nb_sf ifbuf
+
+* WIRE LOADS (estimates)
+* bias lines across the block
+cw_vgrf vg_rf vss 10f
+cw_nbt nb_tail vss 10f
+cw_locm v_locm vss 10f
+cw_ifp ifp vss 15f
+cw_ifn ifn vss 15f
+.ends gaymix

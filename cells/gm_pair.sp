@@ -1,0 +1,34 @@
+* RF transconductance pair with resistive current injection
+.subckt gm_pair vdd vss rfp rfn xp xn vg_rf nb_tail
+
+* RF PAIR
+* 80/0.15 in 16 fingers: 2 mA each at gm near 17 mS, Vgs low enough for the tail
+xm1 xp rfp tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xm2 xn rfn tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+
+* TAIL
+* L = 1 for output resistance; 400 um keeps Vds near 0.3 V at 5.6 mA (code 7)
+xm0 tail nb_tail vss vss sky130_fd_pr__nfet_01v8 w=400 l=1 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
+
+* TERMINATION
+* three 150 ohm legs make each 50 ohm half of the 100 ohm differential load
+xrt1 rfp vg_rf vss sky130_fd_pr__res_high_po w=5.73 l=1.36
+xrt2 rfp vg_rf vss sky130_fd_pr__res_high_po w=5.73 l=1.36
+xrt3 rfp vg_rf vss sky130_fd_pr__res_high_po w=5.73 l=1.36
+xrt4 rfn vg_rf vss sky130_fd_pr__res_high_po w=5.73 l=1.36
+xrt5 rfn vg_rf vss sky130_fd_pr__res_high_po w=5.73 l=1.36
+xrt6 rfn vg_rf vss sky130_fd_pr__res_high_po w=5.73 l=1.36
+
+* centre tap decoupling, about 1.8 pF
+xcg vg_rf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* INJECTION
+* about 2 kohm: 0.5 mA a side, a quarter of the pair current at tt
+xri1 vdd xp vss sky130_fd_pr__res_high_po w=1.41 l=7.47
+xri2 vdd xn vss sky130_fd_pr__res_high_po w=1.41 l=7.47
+
+* WIRE LOADS (estimates)
+cw_tail tail vss 20f
+cw_xp xp vss 15f
+cw_xn xn vss 15f
+.ends gm_pair

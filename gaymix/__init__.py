@@ -1,0 +1,1 @@
+__all__ = ["gain", "noise", "power", "tone", "trim", "waveform"]

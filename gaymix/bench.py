@@ -1,0 +1,139 @@
+"""Figures of the mixer, op, noise and isolation decks, from the files they write."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from gaymix import measure, power, tone
+from gaymix.gain import conversion_gain_db
+from gaymix.noise import nf_dsb_db
+from gaymix.waveform import read_table
+
+KEPT_PERIODS = 4  # IF periods in every DFT window
+RF_SOURCE_OHMS = 50.0
+LO_AVAILABLE_DBM = 0.0
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def _last_window(time):
+    return tone.window(time[-1], KEPT_PERIODS)
+
+
+def mixer_figures(folder):
+    """gain_db at code 3, gain_max_db and idd_ma at code 7."""
+    figures = {}
+    for code, name in ((3, "gain_db"), (7, "gain_max_db")):
+        table = read_table(folder / f"mixer_code{code}.txt", ["v(portp)", "v(portn)", "v(ifp)", "v(ifn)", "i(vdd)"])
+        time = table["time"]
+        start, stop = _last_window(time)
+        rf = table["v(portp)"] - table["v(portn)"]
+        intermediate = table["v(ifp)"] - table["v(ifn)"]
+        figures[name] = conversion_gain_db(time, intermediate, rf, start, stop)
+
+        # settling: the same figure one window earlier
+        earlier = conversion_gain_db(time, intermediate, rf, start - KEPT_PERIODS / tone.IF_HZ, start)
+        figures[f"settling_code{code}_db"] = figures[name] - earlier
+        figures[f"idd_code{code}_ma"] = -1e3 * measure.average(time, table["i(vdd)"], start, stop)
+    figures["idd_ma"] = figures["idd_code7_ma"]
+    return figures
+
+
+def op_figures(folder):
+    """The node budget with the LO running, at codes 3 and 0."""
+    figures = {}
+    for code in (3, 0):
+        names = ["v(lop)", "v(lon)", "v(xdut.op)", "v(xdut.on)", "v(xdut.xcore.xp)", "v(xdut.xcore.xn)",
+                 "v(xdut.xcore.xpair.tail)", "v(ifp)", "v(ifn)", "v(vdd)"]
+        devices = [f"@m.xdut.xcore.xquad.xm{index}.msky130_fd_pr__nfet_01v8[id]" for index in (3, 4, 5, 6)]
+        table = read_table(folder / f"op_code{code}.txt", names + devices)
+        time = table["time"]
+        start, stop = _last_window(time)
+
+        def lowest(values):
+            return measure.minimum(time, values, start, stop)
+
+        def mean(values):
+            return measure.average(time, values, start, stop)
+
+        quad_p = mean(table[devices[0]] + table[devices[1]])
+        quad_n = mean(table[devices[2]] + table[devices[3]])
+        suffix = "" if code == 3 else f"_code{code}"
+        figures[f"quad_ma{suffix}"] = 1e3 * min(quad_p, quad_n)
+        if code != 3:
+            continue
+
+        op, on = table["v(xdut.op)"], table["v(xdut.on)"]
+        xp, xn, tail = table["v(xdut.xcore.xp)"], table["v(xdut.xcore.xn)"], table["v(xdut.xcore.xpair.tail)"]
+        figures["headroom_v"] = lowest(np.minimum(op, on) - np.maximum(xp, xn))
+
+        # pair Vds where the LO crosses, when both quad halves share the current
+        instants = measure.crossings(time, table["v(lop)"] - table["v(lon)"], start, stop)
+        if len(instants) < 2 * KEPT_PERIODS:
+            raise BenchError(f"only {len(instants)} LO crossings in the window")
+        figures["pair_vds_v"] = float(np.min(np.interp(instants, time, np.minimum(xp, xn) - tail)))
+        figures["tail_vds_v"] = lowest(tail)
+        figures["gate_max_v"] = measure.maximum(time, np.maximum(table["v(lop)"], table["v(lon)"]), start, stop)
+        figures["pmos_v"] = lowest(table["v(vdd)"] - np.maximum(op, on))
+        figures["if_dc_v"] = min(mean(table["v(ifp)"]), mean(table["v(ifn)"]))
+        figures["xp_mean_v"] = mean(xp)
+        figures["op_mean_v"] = mean(op)
+    return figures
+
+
+def noise_figures(folder):
+    """DSB noise figure from the two held states, with G_c from the deck's own transient."""
+    densities = {}
+    for state in ("a", "b"):
+        table = read_table(folder / f"noise_{state}.txt", ["onoise_spectrum", "onoise_rsrfp", "onoise_rsrfn"])
+        at = np.flatnonzero(np.isclose(table["frequency"], tone.IF_HZ, rtol=1e-9))
+        if len(at) != 1:
+            raise BenchError(f"noise_{state}.txt has no point at {tone.IF_HZ:g} Hz")
+        spectrum, source_p, source_n = (table[name][at[0]] for name in ("onoise_spectrum", "onoise_rsrfp", "onoise_rsrfn"))
+        densities[state] = (spectrum ** 2, source_p ** 2 + source_n ** 2)
+    table = read_table(folder / "noise_gain.txt", ["v(portp)", "v(portn)", "v(ifp)", "v(ifn)"])
+    time = table["time"]
+    start, stop = _last_window(time)
+    gain_db = conversion_gain_db(time, table["v(ifp)"] - table["v(ifn)"], table["v(portp)"] - table["v(portn)"], start, stop)
+    figures = {
+        "nf_dsb_db": nf_dsb_db(densities["a"][0], densities["b"][0], densities["a"][1], densities["b"][1], 10 ** (gain_db / 20)),
+        "gc_db": gain_db,
+    }
+    for state in ("a", "b"):
+        figures[f"density_{state}_nv"] = 1e9 * math.sqrt(densities[state][0])
+    return figures
+
+
+def isolation_figures(folder):
+    """LO available power over the 3.696 GHz power into the worse RF source."""
+    table = read_table(folder / "isolation.txt", ["v(portp)", "v(portn)"])
+    time = table["time"]
+    start, stop = _last_window(time)
+    delivered = {side: power.delivered_dbm(tone.phasor(time, table[f"v(port{side})"], tone.LO_HZ, start, stop), RF_SOURCE_OHMS)
+                 for side in "pn"}
+    figures = {f"lo_into_rf{side}_dbm": value for side, value in delivered.items()}
+    figures["lo_rf_db"] = LO_AVAILABLE_DBM - max(delivered.values())
+    return figures
+
+
+BENCHES = {"mixer": mixer_figures, "op": op_figures, "noise": noise_figures, "isolation": isolation_figures}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        sys.exit(f"usage: python3 -m gaymix.bench {{{','.join(BENCHES)}}}")
+    if "SIGNOFF_DIR" not in os.environ:
+        sys.exit("SIGNOFF_DIR is not set: the deck's run folder is unknown")
+    for name, value in BENCHES[argv[0]](Path(os.environ["SIGNOFF_DIR"])).items():
+        if not math.isfinite(value):
+            sys.exit(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

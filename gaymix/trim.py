@@ -1,0 +1,51 @@
+import math
+from dataclasses import dataclass, field
+
+
+class TrimError(ValueError):
+    pass
+
+
+@dataclass
+class TrimResult:
+    code: int
+    gain: float
+    tried: dict = field(default_factory=dict)  # code -> gain in dB, every code evaluated
+
+
+def bisect_code(gain_of, target, low=0, high=7):
+    """Code whose gain is nearest target, by bisection over a gain that rises with code."""
+    if not math.isfinite(target):
+        raise TrimError(f"target must be finite, got {target}")
+    if int(low) != low or int(high) != high or low > high:
+        raise TrimError(f"bad code range {low}..{high}")
+    tried = {}
+
+    def evaluate(code):
+        if code not in tried:
+            gain = float(gain_of(code))
+            if not math.isfinite(gain):
+                raise TrimError(f"code {code} gave a non-finite gain {gain}")
+            tried[code] = gain
+            ordered = sorted(tried.items())
+            for (code_a, gain_a), (code_b, gain_b) in zip(ordered, ordered[1:]):
+                if gain_b < gain_a:
+                    raise TrimError(
+                        f"gain falls with code: {gain_a:.4f} dB at {code_a}, {gain_b:.4f} dB at {code_b}"
+                    )
+        return tried[code]
+
+    # First code reaching target
+    lower, upper = int(low), int(high)
+    while lower < upper:
+        middle = (lower + upper) // 2
+        if evaluate(middle) < target:
+            lower = middle + 1
+        else:
+            upper = middle
+
+    # Nearer of it and the code below, ties to the lower
+    code = lower
+    if code > low and abs(evaluate(code - 1) - target) <= abs(evaluate(code) - target):
+        code -= 1
+    return TrimResult(code, evaluate(code), tried)

@@ -1,0 +1,39 @@
+import numpy as np
+import pytest
+
+from gaymix.gain import GainError, conversion_gain_db
+from gaymix.tone import IF_HZ, LO_HZ, RF_HZ, window
+
+
+@pytest.fixture
+def run(uneven_time):
+    return uneven_time(5 / IF_HZ, 1 / (200 * LO_HZ))
+
+
+def cosine(time, frequency, amplitude=1.0):
+    return amplitude * np.cos(2 * np.pi * frequency * time)
+
+
+def test_twice_the_if(run):
+    rf = cosine(run, RF_HZ, 0.01)
+    output = cosine(run, IF_HZ, 0.02) + cosine(run, LO_HZ, 0.05) + cosine(run, RF_HZ, 0.003)
+    assert conversion_gain_db(run, output, rf, *window(run[-1], 3)) == pytest.approx(6.0206, abs=0.005)
+
+
+def test_half_the_if(run):
+    rf = cosine(run, RF_HZ, 0.02)
+    output = -cosine(run, IF_HZ, 0.01)
+    assert conversion_gain_db(run, output, rf, *window(run[-1], 3)) == pytest.approx(-6.0206, abs=0.005)
+
+
+def test_no_rf_tone(run):
+    rf = cosine(run, IF_HZ, 0.02)
+    with pytest.raises(GainError, match="no RF tone"):
+        conversion_gain_db(run, cosine(run, IF_HZ), rf, *window(run[-1], 3))
+    with pytest.raises(GainError, match="no RF tone"):
+        conversion_gain_db(run, cosine(run, IF_HZ), np.zeros_like(run), *window(run[-1], 3))
+
+
+def test_no_if_tone(run):
+    with pytest.raises(GainError, match="no IF tone"):
+        conversion_gain_db(run, np.zeros_like(run), cosine(run, RF_HZ), *window(run[-1], 3))
