@@ -1,0 +1,43 @@
+* Mixer load: R_L, degenerated PMOS sources and common-mode feedback
+.subckt load vdd vss op on v_cmref nb_cm cm_s cm_sense
+
+* LOAD RESISTORS
+* one unit a side, the same unit as the bias's R_B, so gain follows their ratio
+xrl1 op cm_s vss sky130_fd_pr__res_high_po w=1.41 l=2.0
+xrl2 on cm_s vss sky130_fd_pr__res_high_po w=1.41 l=2.0
+
+* CURRENT SOURCES
+* three 150 ohm legs a side make 50 ohm of degeneration, 0.2 V at 4 mA
+xrs1 vdd source_p vss sky130_fd_pr__res_high_po w=5.73 l=1.36
+xrs2 vdd source_p vss sky130_fd_pr__res_high_po w=5.73 l=1.36
+xrs3 vdd source_p vss sky130_fd_pr__res_high_po w=5.73 l=1.36
+xrs4 vdd source_n vss sky130_fd_pr__res_high_po w=5.73 l=1.36
+xrs5 vdd source_n vss sky130_fd_pr__res_high_po w=5.73 l=1.36
+xrs6 vdd source_n vss sky130_fd_pr__res_high_po w=5.73 l=1.36
+
+* L = 0.25 for output resistance at 0.3 V of Vsd. 720 um keeps the gate above
+* the CMFB tail node at ss_cold, where the pfet threshold nears 1.1 V.
+xm7 op pgate source_p vdd sky130_fd_pr__pfet_01v8 w=720 l=0.25 nf=36 ad=104.4 as=110.2 pd=730.44 ps=771.02
+xm8 on pgate source_n vdd sky130_fd_pr__pfet_01v8 w=720 l=0.25 nf=36 ad=104.4 as=110.2 pd=730.44 ps=771.02
+
+* CMFB AMPLIFIER
+* The sense input sits on the diode side, so a rising cm_s lifts pgate and
+* cuts the PMOS current. Wide inputs in weak inversion hold the tail node near
+* 0.5 V at ss_cold, low enough for pgate to follow the PMOS threshold.
+xm9 mirror cm_sense tail vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xm10 pgate v_cmref tail vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* short mirror: a low Vsg keeps the sense device saturated, a small gate keeps its pole high
+xm11 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xm12 pgate mirror vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* two bias fingers, 40 uA
+xm13 tail nb_cm vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm14 tail nb_cm vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* COMPENSATION
+* Miller capacitor of about 1.3 pF taken from cm_s, not from op and on: cm_s
+* carries no differential signal, so the IF sees no extra load.
+xcc pgate cm_s sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* WIRE LOADS (estimates)
+cw_pgate pgate vss 20f
+.ends load
