@@ -42,7 +42,7 @@ cln ifn 0 200f
 
 * The power into each 50 ohm source comes from the voltage across it, so the
 * ports are saved; the sources themselves sit at 0 V.
-.param tsettle=41.667n tstop={tsettle+4*3.78788n}
+.param tsettle=15.1515n tstop={tsettle+2*3.78788n}
 .param tstep_max=2p
 .tran 1p {tstop} 0 {tstep_max}
 .save v(portp) v(portn)

@@ -42,8 +42,9 @@ clp ifp 0 200f
 rln ifn 0 1k
 cln ifn 0 200f
 
-* Settling: 40 ns (over ten IF periods), then four IF periods are kept for the DFT.
-.param tsettle=41.667n tstop={tsettle+4*3.78788n}
+* Settling: four IF periods, within 0.001 dB of the gain at 50 ns; two more IF
+* periods are kept for the DFT.
+.param tsettle=15.1515n tstop={tsettle+2*3.78788n}
 .param tstep_max=2p
 .tran 1p {tstop} 0 {tstep_max}
 .save v(portp) v(portn) v(ifp) v(ifn) i(vdd)

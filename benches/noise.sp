@@ -48,7 +48,7 @@ clp ifp 0 200f
 rln ifn 0 1k
 cln ifn 0 200f
 
-.param tsettle=41.667n tstop={tsettle+4*3.78788n}
+.param tsettle=15.1515n tstop={tsettle+2*3.78788n}
 .param tstep_max=2p
 .tran 1p {tstop} 0 {tstep_max}
 

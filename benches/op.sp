@@ -42,7 +42,8 @@ clp ifp 0 200f
 rln ifn 0 1k
 cln ifn 0 200f
 
-* Settling as in the mixer bench; the RF tone is at -22 dBm so the IF swing is counted.
+* Eleven IF periods of settling, for the common-mode loop and the bias lines. The
+* RF tone is at -22 dBm so that the IF swing is counted.
 .param tsettle=41.667n tstop={tsettle+4*3.78788n}
 .param tstep_max=2p
 .tran 1p {tstop} 0 {tstep_max}

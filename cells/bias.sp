@@ -2,10 +2,10 @@
 .subckt bias vdd vss trim2 trim1 trim0 vg_rf nb_tail v_locm v_cmref nb_cm nb_sf
 
 * BETA MULTIPLIER
-* 1.4 um at 35 uA is the RF pair's 25 uA/um, so the pair's gm follows 1/R_B
-xmn1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+* the RF pair's length at about its 17 uA/um, so the pair's gm follows 1/R_B
+xmn1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.25 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 * K = 4 in fingers of xmn1
-xmn2 pg n1 rb vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=4 ad=0.812 as=1.218 pd=6.76 ps=10.14
+xmn2 pg n1 rb vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.25 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14
 * 2 um fingers at 5 uA, the unit of every PMOS leg below
 xmp1 n1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=1 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
 xmp2 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=1 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
@@ -40,7 +40,7 @@ xmsw2 leg2 trim2 nb_tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=
 xmt nd nb_tail vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * M0 sits near 0.3 V. This M1 finger at the pair's density holds xmt's drain
 * at the tail's voltage at every code, which removes a 6% Vds error from the mirror.
-xmtc nb_tail vg_rf nd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtc nb_tail vg_rf nd vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * NB_CM AND NB_SF
 * 20 uA into one finger of the CMFB tail
@@ -51,19 +51,19 @@ xmps nb_sf pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.48 pd=2
 xmf nb_sf nb_sf vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * VG_RF REPLICA
-* 125 uA, one M1 finger at the pair's density
-xmpr vg_rf pg vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=1 nf=25 ad=7.54 as=7.54 pd=59.54 ps=59.54
-xm1r vg_rf vg_rf tr vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 85 uA, one M1 finger at the pair's density
+xmpr vg_rf pg vdd vdd sky130_fd_pr__pfet_01v8 w=34 l=1 nf=17 ad=5.22 as=5.22 pd=41.22 ps=41.22
+xm1r vg_rf vg_rf tr vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * Tail stand-in, carrying both replica columns. It is set about 35 mV above
 * the target because the diode replica's Vds is 0.6 V above M1's (DIBL).
-xrt tr vss vss sky130_fd_pr__res_high_po w=1.41 l=6.2
+xrt tr vss vss sky130_fd_pr__res_high_po w=1.41 l=8.48
 
 * V_LOCM REPLICA
-* 95 uA, one quad finger at half the quad current
-xmpq v_locm pg vdd vdd sky130_fd_pr__pfet_01v8 w=38 l=1 nf=19 ad=5.8 as=5.8 pd=45.8 ps=45.8
+* 65 uA, one quad finger at half the quad current
+xmpq v_locm pg vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=1 nf=13 ad=4.06 as=4.06 pd=32.06 ps=32.06
 xmqr v_locm v_locm xr vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * M1's Vds stand-in, about 0.27 V
-xrx xr tr vss sky130_fd_pr__res_high_po w=1.41 l=12.6
+xrx xr tr vss sky130_fd_pr__res_high_po w=1.41 l=17.5
 * The drops above grow with I_B R (0.75 to 1.2 times over temperature), which
 * put v_locm near 1.57 V at ff 85 C. This wide diode takes over from xrx when
 * xr nears 0.56 V, so v_locm stays under 1.45 V at 1.89 V; it is off when cold.

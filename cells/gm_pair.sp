@@ -2,9 +2,11 @@
 .subckt gm_pair vdd vss rfp rfn xp xn vg_rf nb_tail
 
 * RF PAIR
-* 80/0.15 in 16 fingers: 2 mA each at gm near 17 mS, Vgs low enough for the tail
-xm1 xp rfp tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-xm2 xn rfn tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+* 120/0.25 in 24 fingers: 2 mA each at gm near 18 mS. At L = 0.15 the drain
+* resistance fell to 330 ohm at ff 85 C, which took RF current from the quad
+* and made the gain fall with the trim code there.
+xm1 xp rfp tail vss sky130_fd_pr__nfet_01v8 w=120 l=0.25 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+xm2 xn rfn tail vss sky130_fd_pr__nfet_01v8 w=120 l=0.25 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
 
 * TAIL
 * L = 1 for output resistance; 400 um keeps Vds near 0.3 V at 5.6 mA (code 7)

@@ -15,10 +15,11 @@ xrs4 vdd source_n vss sky130_fd_pr__res_high_po w=5.73 l=1.36
 xrs5 vdd source_n vss sky130_fd_pr__res_high_po w=5.73 l=1.36
 xrs6 vdd source_n vss sky130_fd_pr__res_high_po w=5.73 l=1.36
 
-* L = 0.25 for output resistance at 0.3 V of Vsd. 720 um keeps the gate above
-* the CMFB tail node at ss_cold, where the pfet threshold nears 1.1 V.
-xm7 op pgate source_p vdd sky130_fd_pr__pfet_01v8 w=720 l=0.25 nf=36 ad=104.4 as=110.2 pd=730.44 ps=771.02
-xm8 on pgate source_n vdd sky130_fd_pr__pfet_01v8 w=720 l=0.25 nf=36 ad=104.4 as=110.2 pd=730.44 ps=771.02
+* L = 0.5 for output resistance: at 0.25 the drain resistance near 1 kohm at
+* ff 85 C set Z_out, not R_L. 1440 um keeps the gate above the CMFB tail node at
+* ss_cold, where the pfet threshold nears 1.1 V.
+xm7 op pgate source_p vdd sky130_fd_pr__pfet_01v8 w=1440 l=0.5 nf=72 ad=208.8 as=214.6 pd=1460.88 ps=1501.46
+xm8 on pgate source_n vdd sky130_fd_pr__pfet_01v8 w=1440 l=0.5 nf=72 ad=208.8 as=214.6 pd=1460.88 ps=1501.46
 
 * CMFB AMPLIFIER
 * The sense input sits on the diode side, so a rising cm_s lifts pgate and

@@ -2,12 +2,13 @@
 .subckt quad vss lop lon xp xn op on v_locm
 
 * SWITCHES
-* 40/0.15 in 8 fingers: small Vgs step between half and full current keeps
-* op - xp and xp - tail both near 0.25 V with the LO running
-xm3 op lop xp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xm4 on lon xp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xm5 on lop xn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xm6 op lon xn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* 60/0.15 in 12 fingers: the Vov stays low at the 3 mA a side of ff code 7, so
+* switching stays hard there; the step in Vgs from half to full current is small
+* enough to keep op - xp and xp - tail near 0.25 V with the LO running
+xm3 op lop xp vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+xm4 on lon xp vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+xm5 on lop xn vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+xm6 op lon xn vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 
 * LO BIAS
 * about 300 ohm a side, the real part that the L-match transforms 50 ohm up to;

@@ -12,7 +12,7 @@ from gaymix.gain import conversion_gain_db
 from gaymix.noise import nf_dsb_db
 from gaymix.waveform import read_table
 
-KEPT_PERIODS = 4  # IF periods in every DFT window
+KEPT_PERIODS = 2  # IF periods in every DFT window
 RF_SOURCE_OHMS = 50.0
 LO_AVAILABLE_DBM = 0.0
 

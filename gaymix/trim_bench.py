@@ -16,10 +16,10 @@ ROOT = Path(__file__).resolve().parent.parent
 MIXER_DECK = ROOT / "benches" / "mixer.sp"
 
 # Gain at tt, 1.8 V, 27 C and code 3 on the schematic netlist, from `make nominal`
-NOMINAL_GAIN_DB = 10.0
+NOMINAL_GAIN_DB = 12.351
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
-KEPT_PERIODS = 4
+KEPT_PERIODS = 2
 SAVED = ["v(portp)", "v(portn)", "v(ifp)", "v(ifn)"]
 
 
@@ -51,7 +51,7 @@ def corner_header(header, vdd, temp):
 
 def mixer_gain(folder, header, netlist, code, vdd, temp, prf_dbm=-40.0, step_scale=1.0):
     """Conversion gain in dB of one mixer transient."""
-    name = f"trim_code{code}_{vdd:g}v_{temp:g}c".replace("-", "m")
+    name = f"mixer_code{code}_{vdd:g}v_{temp:g}c_{prf_dbm:g}dbm_step{step_scale:g}".replace("-", "m")
     deck = folder / f"{name}.sp"
     body = re.sub(r"(?im)^\.param code=\S+", f".param code={code}", mixer_body(prf_dbm, step_scale))
     deck.write_text("\n".join([

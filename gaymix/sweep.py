@@ -1,0 +1,42 @@
+"""Mixer sweeps outside CI: gain over trim codes, input level and time step."""
+
+import os
+import sys
+from pathlib import Path
+
+from gaymix.trim_bench import mixer_gain
+
+SWEEPS = ("codes", "levels", "step")
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in SWEEPS:
+        sys.exit(f"usage: python3 -m gaymix.sweep {{{','.join(SWEEPS)}}}")
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except KeyError as missing:
+        sys.exit(f"{missing} is not set: run this bench through signoff")
+
+    def gain(code=3, prf_dbm=-40.0, step_scale=1.0):
+        return mixer_gain(folder, header, netlist, code, vdd, temp, prf_dbm, step_scale)
+
+    if argv[0] == "codes":
+        for code in range(8):
+            print(f"gain_code{code}_db = {gain(code):.6g}")
+    elif argv[0] == "levels":
+        at_40, at_50 = gain(prf_dbm=-40.0), gain(prf_dbm=-50.0)
+        print(f"gain_40dbm_db = {at_40:.6g}")
+        print(f"gain_50dbm_db = {at_50:.6g}")
+        print(f"level_difference_db = {at_40 - at_50:.6g}")
+    else:
+        full, half = gain(), gain(step_scale=0.5)
+        print(f"gain_step_db = {full:.6g}")
+        print(f"gain_half_step_db = {half:.6g}")
+        print(f"step_difference_db = {full - half:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
