@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: mixer test lock clean
+.PHONY: mixer test codes levels step lock clean
 
 # Mixer bench at the typical corner: gain at codes 3 and 7, supply current
 mixer:
@@ -20,6 +20,22 @@ test:
 	python3 scripts/cpu_time.py build/signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# Sweeps outside CI, recorded in runs/ whether they pass or not
+codes:
+	@mkdir -p runs
+	set -o pipefail; { echo "# made by make codes: trim codes 0 to 7 at 27 C and 1.8 V, schematic"; \
+	  signoff sim signoff/gaymix.toml codes --corner tt,ss_cold,ff_hot --at temp=27 --at vdd=1.8; } | tee runs/codes.txt
+
+levels:
+	@mkdir -p runs
+	set -o pipefail; { echo "# made by make levels: gain at -40 and -50 dBm, tt, code 3, schematic"; \
+	  signoff sim signoff/gaymix.toml levels --corner tt; } | tee runs/levels.txt
+
+step:
+	@mkdir -p runs
+	set -o pipefail; { echo "# made by make step: gain at the bench's time step and at half of it, tt, code 3, schematic"; \
+	  signoff sim signoff/gaymix.toml step --corner tt; } | tee runs/step.txt
 
 lock:
 	signoff lock

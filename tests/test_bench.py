@@ -1,0 +1,114 @@
+import math
+
+import numpy as np
+import pytest
+
+from gaymix import bench, tone
+from gaymix.waveform import WaveformError
+
+PERIOD = 1 / tone.IF_HZ
+
+
+def write(path, time, columns):
+    names = list(columns)
+    lines = [" ".join(["time", *names])]
+    lines += [" ".join(f"{value:.12e}" for value in row) for row in zip(time, *columns.values())]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def grid(periods=6, step=1e-12):
+    return np.arange(0.0, periods * PERIOD, step)
+
+
+def mixer_file(path, rf_amplitude, if_amplitude, supply_ma):
+    time = grid()
+    rf = rf_amplitude * np.sin(2 * np.pi * tone.RF_HZ * time)
+    intermediate = if_amplitude * np.cos(2 * np.pi * tone.IF_HZ * time)
+    write(path, time, {"v(portp)": rf / 2, "v(portn)": -rf / 2, "v(ifp)": 0.4 + intermediate / 2,
+                       "v(ifn)": 0.4 - intermediate / 2, "i(vdd)": np.full_like(time, -supply_ma / 1e3)})
+
+
+def test_mixer_figures_known_gain_and_current(tmp_path):
+    mixer_file(tmp_path / "mixer_code3.txt", 0.01, 0.02, 6.0)
+    mixer_file(tmp_path / "mixer_code7.txt", 0.01, 0.04, 8.5)
+    figures = bench.mixer_figures(tmp_path)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(2), abs=1e-3)
+    assert figures["gain_max_db"] == pytest.approx(20 * math.log10(4), abs=1e-3)
+    assert figures["idd_ma"] == pytest.approx(8.5, rel=1e-9)
+    assert figures["idd_code3_ma"] == pytest.approx(6.0, rel=1e-9)
+    assert abs(figures["settling_code3_db"]) < 1e-3
+
+
+def test_mixer_figures_need_both_runs(tmp_path):
+    mixer_file(tmp_path / "mixer_code3.txt", 0.01, 0.02, 6.0)
+    with pytest.raises(WaveformError):
+        bench.mixer_figures(tmp_path)
+
+
+@pytest.mark.parametrize("worse", ["p", "n"])
+def test_isolation_takes_the_worse_source(tmp_path, worse):
+    time = grid()
+    strong = 1e-3 * np.sin(2 * np.pi * tone.LO_HZ * time)  # 1 mV peak into 50 ohm is -50 dBm
+    weak = 1e-4 * np.sin(2 * np.pi * tone.LO_HZ * time)
+    columns = {"v(portp)": strong, "v(portn)": weak} if worse == "p" else {"v(portp)": weak, "v(portn)": strong}
+    write(tmp_path / "isolation.txt", time, columns)
+    figures = bench.isolation_figures(tmp_path)
+    assert figures["lo_rf_db"] == pytest.approx(50.0, abs=0.1)
+    assert figures[f"lo_into_rf{worse}_dbm"] == pytest.approx(-50.0, abs=0.1)
+
+
+def test_isolation_counts_only_the_lo_tone(tmp_path):
+    time = grid()
+    rf_tone = 1e-2 * np.sin(2 * np.pi * tone.RF_HZ * time)
+    lo_tone = 1e-3 * np.sin(2 * np.pi * tone.LO_HZ * time)
+    write(tmp_path / "isolation.txt", time, {"v(portp)": rf_tone + lo_tone, "v(portn)": lo_tone / 10})
+    assert bench.isolation_figures(tmp_path)["lo_rf_db"] == pytest.approx(50.0, abs=0.1)
+
+
+def test_noise_figures_from_held_states(tmp_path):
+    kelvin, gain = 300.15, 4.0
+    dsb_share = 2 * 4 * 1.380649e-23 * kelvin * 25.0 * gain ** 2
+    source = 1e-18
+    for state in "ab":
+        (tmp_path / f"noise_{state}.txt").write_text(
+            "frequency onoise_spectrum onoise_rsrfp onoise_rsrfn\n"
+            f"{tone.IF_HZ:.10e} {math.sqrt(dsb_share + source):.10e} {math.sqrt(source / 2):.10e} {math.sqrt(source / 2):.10e}\n"
+            f"{tone.IF_HZ + 1e6:.10e} 1e-9 1e-10 1e-10\n")
+    mixer_file(tmp_path / "noise_gain.txt", 0.01, 0.04, 0.0)
+    assert bench.noise_figures(tmp_path)["nf_dsb_db"] == pytest.approx(10 * math.log10(2), abs=0.01)
+
+
+def test_noise_figures_need_the_if_point(tmp_path):
+    for state in "ab":
+        (tmp_path / f"noise_{state}.txt").write_text(
+            "frequency onoise_spectrum onoise_rsrfp onoise_rsrfn\n1e8 1e-9 1e-10 1e-10\n2e8 1e-9 1e-10 1e-10\n")
+    mixer_file(tmp_path / "noise_gain.txt", 0.01, 0.04, 0.0)
+    with pytest.raises(bench.BenchError):
+        bench.noise_figures(tmp_path)
+
+
+def op_file(path, code, quad_amps):
+    time = grid()
+    lo = 0.45 * np.sin(2 * np.pi * tone.LO_HZ * time)
+    lop, lon = 1.4 + lo, 1.4 - lo
+    xp = 0.6 + 0.2 * np.abs(lo) / 0.45
+    device = np.full_like(time, quad_amps / 2)
+    columns = {"v(lop)": lop, "v(lon)": lon, "v(xdut.op)": np.full_like(time, 1.3), "v(xdut.on)": np.full_like(time, 1.25),
+               "v(xdut.xcore.xp)": xp, "v(xdut.xcore.xn)": xp - 0.01, "v(xdut.xcore.xpair.tail)": np.full_like(time, 0.3),
+               "v(ifp)": np.full_like(time, 0.45), "v(ifn)": np.full_like(time, 0.42), "v(vdd)": np.full_like(time, 1.71)}
+    for index in (3, 4, 5, 6):
+        columns[f"@m.xdut.xcore.xquad.xm{index}.msky130_fd_pr__nfet_01v8[id]"] = device
+    write(path, time, columns)
+
+
+def test_op_figures_known_budget(tmp_path):
+    op_file(tmp_path / "op_code3.txt", 3, 1.5e-3)
+    op_file(tmp_path / "op_code0.txt", 0, 0.8e-3)
+    figures = bench.op_figures(tmp_path)
+    assert figures["quad_ma"] == pytest.approx(1.5, rel=1e-6)
+    assert figures["quad_ma_code0"] == pytest.approx(0.8, rel=1e-6)
+    assert figures["headroom_v"] == pytest.approx(1.25 - 0.8, abs=1e-3)
+    assert figures["pair_vds_v"] == pytest.approx(0.6 - 0.01 - 0.3, abs=1e-3)
+    assert figures["gate_max_v"] == pytest.approx(1.85, abs=1e-4)
+    assert figures["pmos_v"] == pytest.approx(1.71 - 1.3, abs=1e-9)
+    assert figures["if_dc_v"] == pytest.approx(0.42, abs=1e-9)
