@@ -6,9 +6,10 @@
 xmn1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.25 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 * K = 4 in fingers of xmn1
 xmn2 pg n1 rb vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.25 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14
-* 2 um fingers at 5 uA, the unit of every PMOS leg below
-xmp1 n1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=1 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
-xmp2 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=1 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
+* 4/2 fingers at 5 uA, the unit of every PMOS leg below. At L = 1 the mirror
+* ratios moved with temperature and added 0.5 dB to the gain's drift at ff.
+xmp1 n1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=2 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xmp2 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=2 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
 
 * R_B, three R_L segments (about 2.2 kohm)
 xrb1 rb rb1 vss sky130_fd_pr__res_high_po w=1.41 l=2.0
@@ -26,11 +27,11 @@ xmss pg su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.5
 
 * TAIL REFERENCE AND TRIM
 * base leg 0.7 I_nom, 70 uA
-xmpt nb_tail pg vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=1 nf=14 ad=4.06 as=4.64 pd=32.06 ps=36.64
+xmpt nb_tail pg vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=2 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64
 * legs 0.1, 0.2 and 0.4 I_nom
-xmpt0 leg0 pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xmpt1 leg1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xmpt2 leg2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xmpt0 leg0 pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmpt1 leg1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmpt2 leg2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 * The switches pass into nb_tail at 0.85 V with a 1.71 V gate, so at ss -40 C
 * they sit near threshold. They are sized at 1 uA/um (tt) to pass the full leg.
 xmsw0 leg0 trim0 nb_tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -40,27 +41,27 @@ xmsw2 leg2 trim2 nb_tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=
 xmt nd nb_tail vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * M0 sits near 0.3 V. This M1 finger at the pair's density holds xmt's drain
 * at the tail's voltage at every code, which removes a 6% Vds error from the mirror.
-xmtc nb_tail vg_rf nd vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmtc nb_tail vg_rf nd vss sky130_fd_pr__nfet_01v8 w=9 l=0.25 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
 
 * NB_CM AND NB_SF
 * 20 uA into one finger of the CMFB tail
-xmpc nb_cm pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xmpc nb_cm pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xmc nb_cm nb_cm vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 50 uA into one finger of the IF buffer sink
-xmps nb_sf pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+xmps nb_sf pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 xmf nb_sf nb_sf vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * VG_RF REPLICA
-* 85 uA, one M1 finger at the pair's density
-xmpr vg_rf pg vdd vdd sky130_fd_pr__pfet_01v8 w=34 l=1 nf=17 ad=5.22 as=5.22 pd=41.22 ps=41.22
+* 55 uA, one M1 finger at the pair's density
+xmpr vg_rf pg vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=2 nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48
 xm1r vg_rf vg_rf tr vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * Tail stand-in, carrying both replica columns. It is set about 35 mV above
 * the target because the diode replica's Vds is 0.6 V above M1's (DIBL).
-xrt tr vss vss sky130_fd_pr__res_high_po w=1.41 l=8.48
+xrt tr vss vss sky130_fd_pr__res_high_po w=1.41 l=10.91
 
 * V_LOCM REPLICA
 * 65 uA, one quad finger at half the quad current
-xmpq v_locm pg vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=1 nf=13 ad=4.06 as=4.06 pd=32.06 ps=32.06
+xmpq v_locm pg vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=2 nf=13 ad=8.12 as=8.12 pd=60.06 ps=60.06
 xmqr v_locm v_locm xr vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * M1's Vds stand-in, about 0.27 V
 xrx xr tr vss sky130_fd_pr__res_high_po w=1.41 l=17.5

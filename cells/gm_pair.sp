@@ -2,11 +2,13 @@
 .subckt gm_pair vdd vss rfp rfn xp xn vg_rf nb_tail
 
 * RF PAIR
-* 120/0.25 in 24 fingers: 2 mA each at gm near 18 mS. At L = 0.15 the drain
-* resistance fell to 330 ohm at ff 85 C, which took RF current from the quad
-* and made the gain fall with the trim code there.
-xm1 xp rfp tail vss sky130_fd_pr__nfet_01v8 w=120 l=0.25 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
-xm2 xn rfn tail vss sky130_fd_pr__nfet_01v8 w=120 l=0.25 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+* 180/0.25 in 36 fingers: 2 mA each at gm near 25 mS, in moderate inversion,
+* where the gm follows the constant-gm bias over temperature better than at
+* 120 um; at 240 um the gain, and with it the IF swing, left op too little
+* headroom at 1.71 V. At L = 0.15 the drain resistance fell to 330 ohm at ff 85 C, which took
+* RF current from the quad and made the gain fall with the trim code there.
+xm1 xp rfp tail vss sky130_fd_pr__nfet_01v8 w=180 l=0.25 nf=36 ad=26.1 as=27.55 pd=190.44 ps=201.02
+xm2 xn rfn tail vss sky130_fd_pr__nfet_01v8 w=180 l=0.25 nf=36 ad=26.1 as=27.55 pd=190.44 ps=201.02
 
 * TAIL
 * L = 1 for output resistance; 400 um keeps Vds near 0.3 V at 5.6 mA (code 7)

@@ -11,10 +11,11 @@ xm5 on lop xn vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=6
 xm6 op lon xn vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 
 * LO BIAS
-* about 300 ohm a side, the real part that the L-match transforms 50 ohm up to;
-* it sets the gate swing near 0.45 V peak from 0 dBm
-xrl1 v_locm lop vss sky130_fd_pr__res_high_po w=2.85 l=1.375
-xrl2 v_locm lon vss sky130_fd_pr__res_high_po w=2.85 l=1.375
+* about 250 ohm a side, the real part that the L-match transforms 50 ohm up to;
+* it sets the gate swing near 0.42 V peak from 0 dBm, which keeps the xp peak
+* 0.25 V below op with the -22 dBm IF swing
+xrl1 v_locm lop vss sky130_fd_pr__res_high_po w=2.85 l=0.94
+xrl2 v_locm lon vss sky130_fd_pr__res_high_po w=2.85 l=0.94
 
 * WIRE LOADS (estimates)
 cw_lop lop vss 10f

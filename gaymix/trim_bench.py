@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 MIXER_DECK = ROOT / "benches" / "mixer.sp"
 
 # Gain at tt, 1.8 V, 27 C and code 3 on the schematic netlist, from `make nominal`
-NOMINAL_GAIN_DB = 12.351
+NOMINAL_GAIN_DB = 13.521
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
 KEPT_PERIODS = 2
