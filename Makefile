@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: mixer test codes levels step lock clean
+.PHONY: mixer test codes levels compression step tian cm-step lock clean
 
 # Mixer bench at the typical corner: gain at codes 3 and 7, supply current
 mixer:
@@ -36,6 +36,21 @@ step:
 	@mkdir -p runs
 	set -o pipefail; { echo "# made by make step: gain at the bench's time step and at half of it, tt, code 3, schematic"; \
 	  signoff sim signoff/gaymix.toml step --corner tt; } | tee runs/step.txt
+
+compression:
+	@mkdir -p runs
+	set -o pipefail; { echo "# made by make compression: gain at -40 and -22 dBm, tt, code 3, schematic"; \
+	  signoff sim signoff/gaymix.toml compression --corner tt; } | tee runs/compression.txt
+
+tian:
+	@mkdir -p runs
+	set -o pipefail; { echo "# made by make tian: CMFB phase margin by voltage injection and by Tian's method, code 0, schematic"; \
+	  signoff sim signoff/gaymix.toml stability_tian --corner tt,ss_cold; } | tee runs/stability_tian.txt
+
+cm-step:
+	@mkdir -p runs
+	set -o pipefail; { echo "# made by make cm-step: 150 uA common-mode step into op and on, codes 0, 3 and 7, every corner, schematic"; \
+	  signoff sim signoff/gaymix.toml cm_step; } | tee runs/cm_step.txt
 
 lock:
 	signoff lock

@@ -7,7 +7,7 @@ GAYMIX noise: DSB noise figure estimate from .noise in each held LO state
 .param code=3
 .param bit2={floor(code/4)} bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
 .param state=1
-.param hold={0.45/300}
+.param hold={0.42/250}
 .param prf_dbm=-40
 .param vemf={sqrt(8*100*1e-3*pow(10, prf_dbm/10))}
 
@@ -22,8 +22,8 @@ rsrfn srfn portn 50
 xtm portp portn rfp rfn t_match
 
 * LO held by DC currents for .noise, running for the gain transient
-* The L-match blocks DC, so the switching state is set by pushing about 1.5 mA
-* through each 300 ohm gate resistor, near 0.45 V above and below v_locm.
+* The L-match blocks DC, so the switching state is set by pushing about 1.7 mA
+* through each 250 ohm gate resistor, 0.42 V above and below v_locm, the LO peak.
 vlop slop 0 dc 0 sin(0 {0.4472*(state == 0)} 3.696g)
 vlon slon 0 dc 0 sin(0 {-0.4472*(state == 0)} 3.696g)
 rslop slop lop_s 50

@@ -7,7 +7,7 @@ GAYMIX s11: RF input match across band 1, LO held in each switching state
 .param code=3
 .param bit2={floor(code/4)} bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
 .param state=1
-.param hold={0.45/300}
+.param hold={0.42/250}
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -20,8 +20,8 @@ rsrfn srfn portn 50
 xtm portp portn rfp rfn t_match
 
 * LO idle, held by DC currents
-* The L-match blocks DC, so the switching state is set by pushing about 1.5 mA
-* through each 300 ohm gate resistor, near 0.45 V above and below v_locm.
+* The L-match blocks DC, so the switching state is set by pushing about 1.7 mA
+* through each 250 ohm gate resistor, 0.42 V above and below v_locm, the LO peak.
 vlop slop 0 0
 vlon slon 0 0
 rslop slop lop_s 50

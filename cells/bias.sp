@@ -71,25 +71,22 @@ xrx xr tr vss sky130_fd_pr__res_high_po w=1.41 l=17.5
 xmcx xr xr vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 
 * V_CMREF
-* 13 of 18 equal segments, 1.30 V at 1.8 V and about 5 uA
-xrc1 vdd c1 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrc2 c1 c2 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrc3 c2 c3 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrc4 c3 c4 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrc5 c4 v_cmref vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrc6 v_cmref c5 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrc7 c5 c6 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrc8 c6 c7 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrc9 c7 c8 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrc10 c8 c9 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrc11 c9 c10 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrc12 c10 c11 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrc13 c11 c12 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrc14 c12 c13 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrc15 c13 c14 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrc16 c14 c15 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrc17 c15 c16 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrc18 c16 vss vss sky130_fd_pr__res_high_po w=0.35 l=20
+* 10 of 14 equal segments, 1.286 V at 1.8 V and about 5.5 uA. Below 1.3 V, so
+* the PMOS keeps its 0.35 V at tt once the CMFB holds op on target.
+xrc1 vdd c1 vss sky130_fd_pr__res_high_po w=0.35 l=26
+xrc2 c1 c2 vss sky130_fd_pr__res_high_po w=0.35 l=26
+xrc3 c2 c3 vss sky130_fd_pr__res_high_po w=0.35 l=26
+xrc4 c3 v_cmref vss sky130_fd_pr__res_high_po w=0.35 l=26
+xrc5 v_cmref c4 vss sky130_fd_pr__res_high_po w=0.35 l=26
+xrc6 c4 c5 vss sky130_fd_pr__res_high_po w=0.35 l=26
+xrc7 c5 c6 vss sky130_fd_pr__res_high_po w=0.35 l=26
+xrc8 c6 c7 vss sky130_fd_pr__res_high_po w=0.35 l=26
+xrc9 c7 c8 vss sky130_fd_pr__res_high_po w=0.35 l=26
+xrc10 c8 c9 vss sky130_fd_pr__res_high_po w=0.35 l=26
+xrc11 c9 c10 vss sky130_fd_pr__res_high_po w=0.35 l=26
+xrc12 c10 c11 vss sky130_fd_pr__res_high_po w=0.35 l=26
+xrc13 c11 c12 vss sky130_fd_pr__res_high_po w=0.35 l=26
+xrc14 c12 vss vss sky130_fd_pr__res_high_po w=0.35 l=26
 
 * DECOUPLING
 xcc v_cmref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -1,4 +1,4 @@
-"""Mixer sweeps outside CI: gain over trim codes, input level and time step."""
+"""Mixer sweeps outside CI: gain over trim codes, input level, compression at -22 dBm and time step."""
 
 import os
 import sys
@@ -6,7 +6,7 @@ from pathlib import Path
 
 from gaymix.trim_bench import mixer_gain
 
-SWEEPS = ("codes", "levels", "step")
+SWEEPS = ("codes", "levels", "step", "compression")
 
 
 def main(argv):
@@ -31,6 +31,11 @@ def main(argv):
         print(f"gain_40dbm_db = {at_40:.6g}")
         print(f"gain_50dbm_db = {at_50:.6g}")
         print(f"level_difference_db = {at_40 - at_50:.6g}")
+    elif argv[0] == "compression":
+        small, large = gain(prf_dbm=-40.0), gain(prf_dbm=-22.0)
+        print(f"gain_40dbm_db = {small:.6g}")
+        print(f"gain_22dbm_db = {large:.6g}")
+        print(f"compression_db = {small - large:.6g}")
     else:
         full, half = gain(), gain(step_scale=0.5)
         print(f"gain_step_db = {full:.6g}")

@@ -41,15 +41,63 @@ T-match and L-match are lumped bench fixtures with Q = 10 in benches/match/.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic netlists, with the wire loads estimated in the
+cells; nothing is extracted yet and the model is not built. The sign-off figures
+are from `signoff run signoff/gaymix.toml` (the run that `make test` makes), the
+others from the make targets named, whose records are in runs/. Rows marked
+pending are on the open list, signoff/pending.
+
+| Row | Limit | Worst, where | Typical (tt) | Run | Status |
+|---|---|---|---|---|---|
+| function_tt, gain at code 3 | at least 6 dB | 13.52 dB | 13.52 dB | signoff run | met |
+| function, gain at code 7 | at least 6 dB | 13.19 dB, ff_hot | 14.72 dB | signoff run | met |
+| gain, trimmed, at 1.71 and 1.89 V | at least 6 dB | 12.22 dB, ff_hot 1.71 V | 13.18 / 13.82 dB | signoff run | met |
+| gain_spread, trimmed | ±1 dB | -1.30 dB, ff_hot 1.71 V; +1.03 dB, ff_cold 1.89 V | -0.35 / +0.30 dB | signoff run | pending, 3 attempts |
+| gain_spread_mismatch, 3 sigma of 10 samples | ±1 dB | +0.94 dB, -40 C | | signoff run | met |
+| gain_spread_untrimmed (printed) | none | -1.49 dB, ff_hot 1.71 V | -0.35 / +0.30 dB | signoff run | printed |
+| s11, 3.168 to 3.696 GHz | at most -9 dB | -15.33 dB, ff_cold | -16.20 dB | signoff run | met |
+| p1db, model | at least -22 dBm | | | | pending, model not built |
+| iip3, model | at least -12 dBm | | | | pending, model not built |
+| model_agreement | at most 0.5 dB | | | | pending, model not built |
+| supply_current, code 7 | at most 12 mA | | 7.96 mA (10.58 mA at ff_hot, 1.89 V) | signoff run | met |
+| cmfb_stability, codes 0 and 7 | at least 45 deg | 72.4 deg, ff_cold | 75.7 deg | signoff run | met |
+| bias_startup, 1 and 100 us ramps | at most 5 us | 0.137 us, ff_cold | 0 us | signoff run | met |
+| nf_dsb (stretch) | at most 12 dB | | 14.13 dB | signoff run | missed, pending |
+| lo_rf_isolation (stretch), 10 samples | at least 40 dB | 68.5 dB | floor 115.3 dB | signoff run | met |
+
+Rows of the project's own, from the operating bench with the LO running (code 3,
+-22 dBm RF) and the trim bench:
+
+| Row | Limit | Worst, where | Typical (tt) | Status |
+|---|---|---|---|---|
+| trim_target | ±0.05 dB | | -0.00005 dB | met |
+| quad_current, per side | at least 0.55 mA | 0.970 mA, ss_cold | 1.459 mA | met |
+| quad_current_code0 | at least 0.2 mA | 0.565 mA, ss_cold | 0.886 mA | met |
+| quad_headroom, least op - xp | at least 0.25 V | 0.200 V, ss_hot | 0.272 V | pending |
+| pair_headroom, xp - tail at the crossing | at least 0.25 V | 0.242 V, ff_hot | 0.291 V | pending |
+| tail_headroom | at least 0.25 V | 0.248 V, ff_cold | 0.287 V | pending |
+| lo_gate_peak | at most 1.95 V | 1.862 V, ss_hot | 1.808 V | met |
+| pmos_headroom | at least 0.35 V | 0.329 V, ss_hot | 0.353 V | pending |
+| if_dc | at least 0.3 V | 0.345 V, ss_cold | 0.424 V | met |
+
+Runs outside CI, all at code 3 unless named:
+
+| Check | Result | Run |
+|---|---|---|
+| gain over codes 0 to 7, 27 C, 1.8 V | -1.57 to +1.20 dB about code 3 at tt, -1.54 to +0.90 dB at ff_hot | make codes |
+| gain at -40 and -50 dBm | differ by 0.0013 dB | make levels |
+| gain at half the time step | moves 0.0007 dB | make step |
+| gain at -22 dBm against -40 dBm | 0.09 dB lower | make compression |
+| CMFB margin, Tian's method against voltage injection, code 0 | within 0.12 deg at tt and ss_cold | make tian |
+| 150 uA common-mode step into op and on, codes 0, 3 and 7 | settles within 1 mV in 17 to 38 ns; at code 7 op sits 18 to 37 mV below v_cmref (pending) | make cm-step |
 
 ## Commands
 
     make          # mixer bench at the typical corner: gain at codes 3 and 7, supply current
     make test     # unit tests, then signoff run on every configuration in signoff/, then the open items
 
-`make codes`, `make levels` and `make step` run the longer sweeps outside CI and
-write their records to runs/.
+`make codes`, `make levels`, `make step`, `make compression`, `make tian` and
+`make cm-step` run the longer checks outside CI and write their records to runs/.
 
 ## Tools
 
