@@ -21,36 +21,26 @@ test:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# Sweeps outside CI, recorded in runs/ whether they pass or not
-codes:
-	@mkdir -p runs
-	set -o pipefail; { echo "# made by make codes: trim codes 0 to 7 at 27 C and 1.8 V, schematic"; \
-	  signoff sim signoff/gaymix.toml codes --corner tt,ss_cold,ff_hot --at temp=27 --at vdd=1.8; } | tee runs/codes.txt
+# Runs outside CI, recorded in runs/ whether they pass or not
+RECORD = @mkdir -p runs; set -o pipefail; \
+  { echo "\# made by make $@: $(ABOUT), schematic"; signoff sim signoff/gaymix.toml $(BENCH); } \
+  | tee runs/$(firstword $(BENCH)).txt
 
-levels:
-	@mkdir -p runs
-	set -o pipefail; { echo "# made by make levels: gain at -40 and -50 dBm, tt, code 3, schematic"; \
-	  signoff sim signoff/gaymix.toml levels --corner tt; } | tee runs/levels.txt
+codes: BENCH = codes --corner tt,ss_cold,ff_hot --at temp=27 --at vdd=1.8
+codes: ABOUT = trim codes 0 to 7 at 27 C and 1.8 V
+levels: BENCH = levels --corner tt
+levels: ABOUT = gain at -40 and -50 dBm, tt, code 3
+step: BENCH = step --corner tt
+step: ABOUT = gain at the bench's time step and at half of it, tt, code 3
+compression: BENCH = compression --corner tt
+compression: ABOUT = gain at -40 and -22 dBm, tt, code 3
+tian: BENCH = stability_tian --corner tt,ss_cold
+tian: ABOUT = CMFB phase margin by voltage injection and by Tian's method, code 0
+cm-step: BENCH = cm_step
+cm-step: ABOUT = 150 uA common-mode step into op and on, codes 0, 3 and 7, every corner
 
-step:
-	@mkdir -p runs
-	set -o pipefail; { echo "# made by make step: gain at the bench's time step and at half of it, tt, code 3, schematic"; \
-	  signoff sim signoff/gaymix.toml step --corner tt; } | tee runs/step.txt
-
-compression:
-	@mkdir -p runs
-	set -o pipefail; { echo "# made by make compression: gain at -40 and -22 dBm, tt, code 3, schematic"; \
-	  signoff sim signoff/gaymix.toml compression --corner tt; } | tee runs/compression.txt
-
-tian:
-	@mkdir -p runs
-	set -o pipefail; { echo "# made by make tian: CMFB phase margin by voltage injection and by Tian's method, code 0, schematic"; \
-	  signoff sim signoff/gaymix.toml stability_tian --corner tt,ss_cold; } | tee runs/stability_tian.txt
-
-cm-step:
-	@mkdir -p runs
-	set -o pipefail; { echo "# made by make cm-step: 150 uA common-mode step into op and on, codes 0, 3 and 7, every corner, schematic"; \
-	  signoff sim signoff/gaymix.toml cm_step; } | tee runs/cm_step.txt
+codes levels step compression tian cm-step:
+	$(RECORD)
 
 lock:
 	signoff lock

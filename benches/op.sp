@@ -1,4 +1,4 @@
-GAYMIX operating point with the LO running, at codes 3 and 0
+GAYMIX operating point with the LO running, at codes 3, 0 and 7
 .include ../cells/core.sp
 .include ../cells/gaymix.sp
 .include match/t_match.sp
@@ -61,5 +61,9 @@ alterparam code=0
 reset
 run
 wrdata op_code0.txt v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair.tail) v(ifp) v(ifn) v(vdd) @m.xdut.xcore.xquad.xm3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xquad.xm4.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xquad.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xquad.xm6.msky130_fd_pr__nfet_01v8[id]
+alterparam code=7
+reset
+run
+wrdata op_code7.txt v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair.tail) v(ifp) v(ifn) v(vdd) @m.xdut.xcore.xquad.xm3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xquad.xm4.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xquad.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xquad.xm6.msky130_fd_pr__nfet_01v8[id]
 .endc
 .end

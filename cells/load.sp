@@ -24,11 +24,11 @@ xm8 on pgate source_n vdd sky130_fd_pr__pfet_01v8 w=1440 l=0.5 nf=72 ad=208.8 as
 * CMFB AMPLIFIER
 * The sense input sits on the diode side, so a rising cm_s lifts pgate and
 * cuts the PMOS current. Narrow inputs take a large Vgs, which drops the tail
-* node and lets pgate reach down to the PMOS threshold at code 7.
+* node and gives pgate room to fall at code 7.
 xm9 mirror cm_sense tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 xm10 pgate v_cmref tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 * long mirror: its Vsg puts the mirror node near the pgate that the load needs,
-* which cancels the systematic offset, and L = 1 raises the amplifier's gain
+* which keeps the systematic offset small, and L = 1 raises the amplifier's gain
 xm11 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 xm12 pgate mirror vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 * two bias fingers, 40 uA

@@ -33,11 +33,13 @@ says otherwise.
      - serious
      - The pair sits on a tail M0 that the trimmed bias mirrors; the replicas only
        set vg_rf and v_locm. The node budget is checked with the LO running.
-     - op bench at every corner (codes 3 and 0), mixer bench idd at code 7
-     - Every operating row met at tt, with 7.96 mA at code 7 (signoff run). Misses at
-       the corners are pending: quad_headroom 0.200 V at ss_hot, pair_headroom 0.242
-       V at ff_hot, tail_headroom 0.248 V at ff_cold and pmos_headroom 0.329 V at
-       ss_hot.
+     - op bench at every corner (codes 3, 0 and 7), mixer bench idd at code 7
+     - Every operating row met at tt, with 7.96 mA at code 7 (signoff run).
+       Misses at the corners are pending: quad_headroom 0.200 V at ss_hot,
+       pair_headroom 0.242 V at ff_hot, tail_headroom 0.248 V at ff_cold and
+       pmos_headroom 0.329 V at ss_hot. At code 7 the bench prints the same lines
+       without rows, and at tt all but the PMOS (0.347 V) are met, which is pending
+       (signoff sim op).
    * - DR4 quad-starvation
      - serious
      - Injection near 25% (2 kohm a side); quad current rows of our own at codes

@@ -45,9 +45,9 @@ def mixer_figures(folder):
 
 
 def op_figures(folder):
-    """The node budget with the LO running, at codes 3 and 0."""
+    """The node budget with the LO running at codes 3 and 7, the quad current at code 0 too."""
     figures = {}
-    for code in (3, 0):
+    for code in (3, 0, 7):
         names = ["v(lop)", "v(lon)", "v(xdut.op)", "v(xdut.on)", "v(xdut.xcore.xp)", "v(xdut.xcore.xn)",
                  "v(xdut.xcore.xpair.tail)", "v(ifp)", "v(ifn)", "v(vdd)"]
         devices = [f"@m.xdut.xcore.xquad.xm{index}.msky130_fd_pr__nfet_01v8[id]" for index in (3, 4, 5, 6)]
@@ -65,24 +65,24 @@ def op_figures(folder):
         quad_n = mean(table[devices[2]] + table[devices[3]])
         suffix = "" if code == 3 else f"_code{code}"
         figures[f"quad_ma{suffix}"] = 1e3 * min(quad_p, quad_n)
-        if code != 3:
+        if code == 0:
             continue
 
         op, on = table["v(xdut.op)"], table["v(xdut.on)"]
         xp, xn, tail = table["v(xdut.xcore.xp)"], table["v(xdut.xcore.xn)"], table["v(xdut.xcore.xpair.tail)"]
-        figures["headroom_v"] = lowest(np.minimum(op, on) - np.maximum(xp, xn))
+        figures[f"headroom_v{suffix}"] = lowest(np.minimum(op, on) - np.maximum(xp, xn))
 
         # pair Vds where the LO crosses, when both quad halves share the current
         instants = measure.crossings(time, table["v(lop)"] - table["v(lon)"], start, stop)
         if len(instants) < 2 * KEPT_PERIODS:
             raise BenchError(f"only {len(instants)} LO crossings in the window")
-        figures["pair_vds_v"] = float(np.min(np.interp(instants, time, np.minimum(xp, xn) - tail)))
-        figures["tail_vds_v"] = lowest(tail)
-        figures["gate_max_v"] = measure.maximum(time, np.maximum(table["v(lop)"], table["v(lon)"]), start, stop)
-        figures["pmos_v"] = lowest(table["v(vdd)"] - np.maximum(op, on))
-        figures["if_dc_v"] = min(mean(table["v(ifp)"]), mean(table["v(ifn)"]))
-        figures["xp_mean_v"] = mean(xp)
-        figures["op_mean_v"] = mean(op)
+        figures[f"pair_vds_v{suffix}"] = float(np.min(np.interp(instants, time, np.minimum(xp, xn) - tail)))
+        figures[f"tail_vds_v{suffix}"] = lowest(tail)
+        figures[f"gate_max_v{suffix}"] = measure.maximum(time, np.maximum(table["v(lop)"], table["v(lon)"]), start, stop)
+        figures[f"pmos_v{suffix}"] = lowest(table["v(vdd)"] - np.maximum(op, on))
+        figures[f"if_dc_v{suffix}"] = min(mean(table["v(ifp)"]), mean(table["v(ifn)"]))
+        figures[f"xp_mean_v{suffix}"] = mean(xp)
+        figures[f"op_mean_v{suffix}"] = mean(op)
     return figures
 
 

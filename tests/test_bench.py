@@ -104,11 +104,22 @@ def op_file(path, code, quad_amps):
 def test_op_figures_known_budget(tmp_path):
     op_file(tmp_path / "op_code3.txt", 3, 1.5e-3)
     op_file(tmp_path / "op_code0.txt", 0, 0.8e-3)
+    op_file(tmp_path / "op_code7.txt", 7, 2.0e-3)
     figures = bench.op_figures(tmp_path)
     assert figures["quad_ma"] == pytest.approx(1.5, rel=1e-6)
     assert figures["quad_ma_code0"] == pytest.approx(0.8, rel=1e-6)
+    assert figures["quad_ma_code7"] == pytest.approx(2.0, rel=1e-6)
+    assert figures["headroom_v_code7"] == pytest.approx(1.25 - 0.8, abs=1e-3)
+    assert "headroom_v_code0" not in figures
     assert figures["headroom_v"] == pytest.approx(1.25 - 0.8, abs=1e-3)
     assert figures["pair_vds_v"] == pytest.approx(0.6 - 0.01 - 0.3, abs=1e-3)
     assert figures["gate_max_v"] == pytest.approx(1.85, abs=1e-4)
     assert figures["pmos_v"] == pytest.approx(1.71 - 1.3, abs=1e-9)
     assert figures["if_dc_v"] == pytest.approx(0.42, abs=1e-9)
+
+
+def test_op_figures_need_code7(tmp_path):
+    op_file(tmp_path / "op_code3.txt", 3, 1.5e-3)
+    op_file(tmp_path / "op_code0.txt", 0, 0.8e-3)
+    with pytest.raises(WaveformError, match="op_code7"):
+        bench.op_figures(tmp_path)

@@ -80,6 +80,9 @@ Rows of the project's own, from the operating bench with the LO running (code 3,
 | pmos_headroom | at least 0.35 V | 0.329 V, ss_hot | 0.353 V | pending |
 | if_dc | at least 0.3 V | 0.345 V, ss_cold | 0.424 V | met |
 
+The operating bench prints the same budget at code 7, with no rows. At tt every
+line is met there but the PMOS, at 0.347 V against 0.35 V (pending).
+
 Runs outside CI, all at code 3 unless named:
 
 | Check | Result | Run |
