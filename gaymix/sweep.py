@@ -1,10 +1,8 @@
 """Mixer sweeps outside CI: gain over trim codes, input level, compression at -22 dBm and time step."""
 
-import os
 import sys
-from pathlib import Path
 
-from gaymix.trim_bench import mixer_gain
+from gaymix.trim_bench import mixer_gain, signoff_environment
 
 SWEEPS = ("codes", "levels", "step", "compression")
 
@@ -12,13 +10,7 @@ SWEEPS = ("codes", "levels", "step", "compression")
 def main(argv):
     if len(argv) != 1 or argv[0] not in SWEEPS:
         sys.exit(f"usage: python3 -m gaymix.sweep {{{','.join(SWEEPS)}}}")
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-    except KeyError as missing:
-        sys.exit(f"{missing} is not set: run this bench through signoff")
+    folder, header, netlist, vdd, temp = signoff_environment()
 
     def gain(code=3, prf_dbm=-40.0, step_scale=1.0):
         return mixer_gain(folder, header, netlist, code, vdd, temp, prf_dbm, step_scale)

@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from gaymix import tone
+from gaymix.bench import KEPT_PERIODS
 from gaymix.gain import conversion_gain_db
 from gaymix.trim import bisect_code
 from gaymix.waveform import read_table
@@ -15,11 +16,10 @@ from gaymix.waveform import read_table
 ROOT = Path(__file__).resolve().parent.parent
 MIXER_DECK = ROOT / "benches" / "mixer.sp"
 
-# Gain at tt, 1.8 V, 27 C and code 3 on the schematic netlist, from `make nominal`
+# Gain at tt, 1.8 V, 27 C and code 3 on the schematic netlist, from the mixer bench (`make`)
 NOMINAL_GAIN_DB = 13.521
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
-KEPT_PERIODS = 2
 SAVED = ["v(portp)", "v(portn)", "v(ifp)", "v(ifn)"]
 
 
@@ -81,7 +81,8 @@ def mixer_gain(folder, header, netlist, code, vdd, temp, prf_dbm=-40.0, step_sca
     return conversion_gain_db(time, table["v(ifp)"] - table["v(ifn)"], table["v(portp)"] - table["v(portn)"], start, stop)
 
 
-def main():
+def signoff_environment():
+    """Run folder, kit header, netlist, supply and temperature that signoff gives a command bench."""
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -89,6 +90,11 @@ def main():
         vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     except KeyError as missing:
         sys.exit(f"{missing} is not set: run this bench through signoff")
+    return folder, header, netlist, vdd, temp
+
+
+def main():
+    folder, header, netlist, vdd, temp = signoff_environment()
 
     def gain_of(code, at_vdd=TRIM_VDD, at_temp=TRIM_TEMP):
         return mixer_gain(folder, header, netlist, code, at_vdd, at_temp)
