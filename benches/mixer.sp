@@ -1,4 +1,4 @@
-GAYMIX mixer: conversion gain at codes 3 and 7, supply current at code 7
+GAYMIX mixer: conversion gain at codes 3 and 7, supply current at code 7, IF flatness at code 3
 .include ../cells/core.sp
 .include ../cells/gaymix.sp
 .include match/t_match.sp
@@ -6,6 +6,7 @@ GAYMIX mixer: conversion gain at codes 3 and 7, supply current at code 7
 
 .param code=3
 .param prf_dbm=-40
+.param frf=3.432g
 .param vemf={sqrt(8*100*1e-3*pow(10, prf_dbm/10))}
 .param bit2={floor(code/4)} bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
 
@@ -13,8 +14,8 @@ GAYMIX mixer: conversion gain at codes 3 and 7, supply current at code 7
 vdd vdd 0 {vdd}
 
 * RF, 2 x 50 ohm antiphase
-vrfp srfp 0 sin(0 {vemf/2} 3.432g)
-vrfn srfn 0 sin(0 {-vemf/2} 3.432g)
+vrfp srfp 0 sin(0 {vemf/2} {frf})
+vrfn srfn 0 sin(0 {-vemf/2} {frf})
 rsrfp srfp portp 50
 rsrfn srfn portn 50
 xtm portp portn rfp rfn t_match
@@ -59,5 +60,17 @@ alterparam code=7
 reset
 run
 wrdata mixer_code7.txt v(portp) v(portn) v(ifp) v(ifn) i(vdd)
+
+* BAND EDGES, CODE 3
+* 528 MHz IF keeps the run; 66 MHz needs one whole 15.15 ns period after settling.
+alterparam code=3
+alterparam frf=3.168g
+reset
+run
+wrdata mixer_if528.txt v(portp) v(portn) v(ifp) v(ifn)
+alterparam frf=3.630g
+reset
+tran 1p 30.303n 0 2p
+wrdata mixer_if66.txt v(portp) v(portn) v(ifp) v(ifn)
 .endc
 .end

@@ -26,7 +26,7 @@ def _last_window(time):
 
 
 def mixer_figures(folder):
-    """gain_db at code 3, gain_max_db and idd_ma at code 7."""
+    """gain_db at code 3, gain_max_db and idd_ma at code 7, and the gain at 66 and 528 MHz IF against 264 MHz."""
     figures = {}
     for code, name in ((3, "gain_db"), (7, "gain_max_db")):
         table = read_table(folder / f"mixer_code{code}.txt", ["v(portp)", "v(portn)", "v(ifp)", "v(ifn)", "i(vdd)"])
@@ -41,6 +41,17 @@ def mixer_figures(folder):
         figures[f"settling_code{code}_db"] = figures[name] - earlier
         figures[f"idd_code{code}_ma"] = -1e3 * measure.average(time, table["i(vdd)"], start, stop)
     figures["idd_ma"] = figures["idd_code7_ma"]
+
+    # IF flatness at code 3
+    for if_hz, name, periods in ((tone.IF_LOW_HZ, "if66", 1), (tone.IF_HIGH_HZ, "if528", 2 * KEPT_PERIODS)):
+        table = read_table(folder / f"mixer_{name}.txt", ["v(portp)", "v(portn)", "v(ifp)", "v(ifn)"])
+        time = table["time"]
+        start, stop = tone.window(time[-1], periods, if_hz)
+        gain = conversion_gain_db(time, table["v(ifp)"] - table["v(ifn)"], table["v(portp)"] - table["v(portn)"],
+                                  start, stop, if_hz)
+        figures[f"gain_{name}_db"] = gain
+        figures[f"flatness_{name}_db"] = gain - figures["gain_db"]
+    figures["if_flatness_db"] = max(abs(figures["flatness_if66_db"]), abs(figures["flatness_if528_db"]))
     return figures
 
 

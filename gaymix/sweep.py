@@ -2,7 +2,8 @@
 
 import sys
 
-from gaymix.trim_bench import mixer_gain, signoff_environment
+from gaymix.deck import signoff_environment
+from gaymix.trim_bench import mixer_gain
 
 SWEEPS = ("codes", "levels", "step", "compression")
 

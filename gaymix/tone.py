@@ -5,6 +5,8 @@ import numpy as np
 IF_HZ = 264e6
 RF_HZ = 13 * IF_HZ
 LO_HZ = 14 * IF_HZ
+IF_LOW_HZ = IF_HZ / 4  # band 1's edges: RF at 3.630 and 3.168 GHz
+IF_HIGH_HZ = 2 * IF_HZ
 
 POINTS_PER_PERIOD = 64
 MINIMUM_POINTS = 16384

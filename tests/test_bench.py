@@ -20,23 +20,48 @@ def grid(periods=6, step=1e-12):
     return np.arange(0.0, periods * PERIOD, step)
 
 
-def mixer_file(path, rf_amplitude, if_amplitude, supply_ma):
-    time = grid()
-    rf = rf_amplitude * np.sin(2 * np.pi * tone.RF_HZ * time)
-    intermediate = if_amplitude * np.cos(2 * np.pi * tone.IF_HZ * time)
+def mixer_file(path, rf_amplitude, if_amplitude, supply_ma, if_hz=tone.IF_HZ, periods=6):
+    time = np.arange(0.0, periods / tone.IF_HZ, 1e-12)
+    rf = rf_amplitude * np.sin(2 * np.pi * (tone.LO_HZ - if_hz) * time)
+    intermediate = if_amplitude * np.cos(2 * np.pi * if_hz * time)
     write(path, time, {"v(portp)": rf / 2, "v(portn)": -rf / 2, "v(ifp)": 0.4 + intermediate / 2,
                        "v(ifn)": 0.4 - intermediate / 2, "i(vdd)": np.full_like(time, -supply_ma / 1e3)})
+
+
+def band_edges(folder, low_amplitude, high_amplitude):
+    mixer_file(folder / "mixer_if66.txt", 0.01, low_amplitude, 0.0, tone.IF_LOW_HZ, 8)
+    mixer_file(folder / "mixer_if528.txt", 0.01, high_amplitude, 0.0, tone.IF_HIGH_HZ)
 
 
 def test_mixer_figures_known_gain_and_current(tmp_path):
     mixer_file(tmp_path / "mixer_code3.txt", 0.01, 0.02, 6.0)
     mixer_file(tmp_path / "mixer_code7.txt", 0.01, 0.04, 8.5)
+    band_edges(tmp_path, 0.03, 0.015)
     figures = bench.mixer_figures(tmp_path)
     assert figures["gain_db"] == pytest.approx(20 * math.log10(2), abs=1e-3)
     assert figures["gain_max_db"] == pytest.approx(20 * math.log10(4), abs=1e-3)
     assert figures["idd_ma"] == pytest.approx(8.5, rel=1e-9)
     assert figures["idd_code3_ma"] == pytest.approx(6.0, rel=1e-9)
     assert abs(figures["settling_code3_db"]) < 1e-3
+    assert figures["flatness_if66_db"] == pytest.approx(20 * math.log10(1.5), abs=1e-3)
+    assert figures["flatness_if528_db"] == pytest.approx(20 * math.log10(0.75), abs=1e-3)
+    assert figures["if_flatness_db"] == pytest.approx(20 * math.log10(1.5), abs=1e-3)
+
+
+@pytest.mark.parametrize("low, high", [(0.02 * 1.2, 0.02 / 1.5), (0.02 * 1.5, 0.02 / 1.2)])
+def test_if_flatness_takes_the_worse_edge(tmp_path, low, high):
+    mixer_file(tmp_path / "mixer_code3.txt", 0.01, 0.02, 6.0)
+    mixer_file(tmp_path / "mixer_code7.txt", 0.01, 0.04, 8.5)
+    band_edges(tmp_path, low, high)
+    assert bench.mixer_figures(tmp_path)["if_flatness_db"] == pytest.approx(20 * math.log10(1.5), abs=1e-3)
+
+
+def test_if_flatness_needs_the_band_edges(tmp_path):
+    mixer_file(tmp_path / "mixer_code3.txt", 0.01, 0.02, 6.0)
+    mixer_file(tmp_path / "mixer_code7.txt", 0.01, 0.04, 8.5)
+    mixer_file(tmp_path / "mixer_if528.txt", 0.01, 0.02, 0.0, tone.IF_HIGH_HZ)
+    with pytest.raises(WaveformError):
+        bench.mixer_figures(tmp_path)
 
 
 def test_mixer_figures_need_both_runs(tmp_path):

@@ -37,3 +37,18 @@ def test_no_rf_tone(run):
 def test_no_if_tone(run):
     with pytest.raises(GainError, match="no IF tone"):
         conversion_gain_db(run, np.zeros_like(run), cosine(run, RF_HZ), *window(run[-1], 3))
+
+
+@pytest.mark.parametrize("if_hz, periods", [(IF_HZ / 4, 1), (2 * IF_HZ, 4)])
+def test_band_edges(uneven_time, if_hz, periods):
+    time = uneven_time((periods + 2) / if_hz, 1 / (200 * LO_HZ))
+    rf = cosine(time, LO_HZ - if_hz, 0.01)
+    output = cosine(time, if_hz, 0.03) + cosine(time, IF_HZ, 0.02) + cosine(time, LO_HZ, 0.05)
+    gain = conversion_gain_db(time, output, rf, *window(time[-1], periods, if_hz), if_hz=if_hz)
+    assert gain == pytest.approx(20 * np.log10(3), abs=0.005)
+
+
+def test_band_edge_window_off_grid(run):
+    rf = cosine(run, LO_HZ - IF_HZ / 4, 0.01)
+    with pytest.raises(ValueError, match="not a whole number"):
+        conversion_gain_db(run, cosine(run, IF_HZ / 4), rf, *window(run[-1], 3), if_hz=IF_HZ / 4)

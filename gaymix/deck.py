@@ -1,0 +1,65 @@
+"""Decks that command benches write around signoff's header and netlist, and their runs."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MIXER_DECK = ROOT / "benches" / "mixer.sp"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def signoff_environment():
+    """Run folder, kit header, netlist, supply and temperature that signoff gives a command bench."""
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except KeyError as missing:
+        sys.exit(f"{missing} is not set: run this bench through signoff")
+    return folder, header, netlist, vdd, temp
+
+
+def corner_header(header, vdd, temp):
+    """The corner's header with its supply and temperature replaced."""
+    kept = [line for line in header.split("\n") if not re.match(r"(?i)\s*(\.temp\b|\.param\s+vdd\s*=)", line)]
+    return "\n".join(kept + [f".temp {temp:g}", f".param vdd={vdd:g}"])
+
+
+def set_param(body, name, value):
+    """The body with `.param NAME=...` given a new value; the deck must have the parameter."""
+    pattern = rf"(?im)^\.param {name}=\S+"
+    if not re.search(pattern, body):
+        raise SimulationError(f"the deck has no {name} parameter to set")
+    return re.sub(pattern, f".param {name}={value}", body)
+
+
+def mixer_body(**params):
+    """The mixer deck's circuit and sources, with includes made absolute, no control block, and params set."""
+    lines = MIXER_DECK.read_text().split("\n")[1:]
+    body = "\n".join(lines)
+    body = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", body)
+    body = re.sub(r"(?im)^\.end\s*$", "", body)
+    body = re.sub(r"(?im)^(\.include\s+)(\S+)", lambda match: match[1] + str((MIXER_DECK.parent / match[2]).resolve()), body)
+    for name, value in params.items():
+        body = set_param(body, name, value)
+    return body
+
+
+def run(folder, name, title, header, netlist, body, control):
+    """Write NAME.sp in folder from the corner header, the netlist, a body and control lines, and run it."""
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join([f"* {title}", header, f'.include "{netlist}"', body, ".control", *control, ".endc", ".end", ""]))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line for line in log.split("\n") if re.match(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small", line)]
+    if done.returncode or errors:
+        raise SimulationError(f"{deck.name}: exit {done.returncode}; {errors[:2]}")
+    return log
