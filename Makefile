@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: mixer test codes levels compression step tian cm-step lock clean
+.PHONY: mixer test codes levels compression step tian cm-step crossings noise lock clean
 
 # Mixer bench at the typical corner: gain at codes 3 and 7, supply current
 mixer:
@@ -41,6 +41,22 @@ cm-step: ABOUT = 150 uA common-mode step into op and on, codes 0, 3 and 7, every
 
 codes levels step compression tian cm-step:
 	$(RECORD)
+
+# Shortest bench of each block at the crossings of the ranges, one run a corner.
+# The trim rows' supply sweep is held to the corners' 1.71 V.
+CROSSING_BENCHES = startup stability mixer op s11 trim
+crossings:
+	@mkdir -p runs; set -o pipefail; \
+	{ echo "# made by make $@: $(CROSSING_BENCHES) at ss_cold_res_low and ff_hot_res_high, 1.71 V, schematic"; \
+	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold_res_low,ff_hot_res_high \
+	    --samples 0 --at vdd=1.71 -j 1; } | tee runs/crossings.txt
+
+# Device shares of the IF noise in each held LO state, and the kit's poly resistor noise
+noise:
+	@mkdir -p runs; set -o pipefail; \
+	{ echo "# made by make $@: device shares of the output noise at 264 MHz in each held LO state, tt, code 3, estimate from .noise, schematic"; \
+	  signoff sim signoff/gaymix.toml noise_split poly_noise --corner tt -j 1 --out build/noise && \
+	  grep -v ' = ' build/noise/spec/noise_split/tt/post.log; } | tee runs/noise.txt
 
 lock:
 	signoff lock

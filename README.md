@@ -93,14 +93,18 @@ Runs outside CI, all at code 3 unless named:
 | gain at -22 dBm against -40 dBm | 0.09 dB lower | make compression |
 | CMFB margin, Tian's method against voltage injection, code 0 | within 0.12 deg at tt and ss_cold | make tian |
 | 150 uA common-mode step into op and on, codes 0, 3 and 7 | settles within 1 mV in 17 to 38 ns; at code 7 op sits 18 to 37 mV below v_cmref (pending) | make cm-step |
+| Shortest bench of each block at ss, -40 C with low res and cap, and at ff, 85 C with high res and cap, both at 1.71 V | quad_headroom 0.231 V (ss) and pmos_headroom 0.348 and 0.339 V missed, every other row met. trim_target, a row of tt alone, prints as missed there (-0.28 and -0.09 dB) | make crossings |
+| Device shares of the IF noise at 264 MHz in each held LO state, tt (estimate) | RF pair transistors 63.5%, R_T 17.4%, load R_S 7.5%, load PMOS 5.3%, and res_high_po makes its thermal noise in .noise | make noise |
 
 ## Commands
 
     make          # mixer bench at the typical corner: gain at codes 3 and 7, supply current
     make test     # unit tests, then signoff run on every configuration in signoff/, then the open items
 
-`make codes`, `make levels`, `make step`, `make compression`, `make tian` and
-`make cm-step` run the longer checks outside CI and write their records to runs/.
+`make codes`, `make levels`, `make step`, `make compression`, `make tian`,
+`make cm-step`, `make crossings` and `make noise` run the longer checks outside CI
+and write their records to runs/. The crossings' corners are in
+benches/crossings.toml, outside signoff/, so that CI does not run them.
 
 ## Tools
 
