@@ -40,13 +40,43 @@ def set_param(body, name, value):
     return re.sub(pattern, f".param {name}={value}", body)
 
 
-def mixer_body(**params):
-    """The mixer deck's circuit and sources, with includes made absolute, no control block, and params set."""
+def subcircuits(path, depth=0):
+    """Names of the subcircuits that a SPICE file and the files it includes define, in lower case."""
+    path = Path(path)
+    if depth > 8:
+        raise SimulationError(f"{path}: includes nest deeper than 8 files")
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SimulationError(f"{path}: cannot read ({error.strerror or error})") from None
+    names = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+    for included in re.findall(r"(?im)^\s*\.include\s+\"?([^\"\s]+)", text):
+        names |= subcircuits(path.parent / included, depth + 1)
+    return names
+
+
+def _include(match, defined):
+    """An absolute .include line, or nothing where the netlist already defines every cell of the file."""
+    path = (MIXER_DECK.parent / match[2]).resolve()
+    cells = subcircuits(path)
+    repeated = cells & defined
+    if repeated and repeated != cells:
+        raise SimulationError(f"{path.name} defines {sorted(repeated)} as the netlist does, and {sorted(cells - repeated)} beside")
+    return "" if repeated else match[1] + str(path)
+
+
+def mixer_body(netlist, **params):
+    """The mixer deck's circuit and sources, with params set and no control block.
+
+    Includes are made absolute, and a file whose cells the netlist already defines is left out, since
+    ngspice keeps the first definition of a subcircuit and a second one would only hide which one ran.
+    """
+    defined = subcircuits(netlist)
     lines = MIXER_DECK.read_text().split("\n")[1:]
     body = "\n".join(lines)
     body = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", body)
     body = re.sub(r"(?im)^\.end\s*$", "", body)
-    body = re.sub(r"(?im)^(\.include\s+)(\S+)", lambda match: match[1] + str((MIXER_DECK.parent / match[2]).resolve()), body)
+    body = re.sub(r"(?im)^(\.include\s+)(\S+)", lambda match: _include(match, defined), body)
     for name, value in params.items():
         body = set_param(body, name, value)
     return body

@@ -35,13 +35,13 @@ def parse(log, names):
 def held_point(folder, header, netlist):
     """Pair, tail and load at the LO crossing (LO at its common mode), code 3."""
     control = ["op"] + [f'echo "{name} = $&{device}[{parameter}]"' for name, device, parameter in HELD]
-    log = run(folder, "drift_op", "held operating point, code 3", header, netlist, mixer_body(code=3), control)
+    log = run(folder, "drift_op", "held operating point, code 3", header, netlist, mixer_body(netlist, code=3), control)
     return parse(log, [name for name, _, _ in HELD])
 
 
 def output_impedance(folder, header, netlist):
     """Single-ended Z_out at op and on with the switches held, from a differential test current."""
-    body = mixer_body(code=3) + "\n".join([
+    body = mixer_body(netlist, code=3) + "\n".join([
         "", f"ihold_p 0 lop dc {HOLD_A:g}", f"ihold_n 0 lon dc {-HOLD_A:g}", "iz xdut.on xdut.op dc 0 ac 1", ".save v(xdut.op) v(xdut.on)", ""])
     control = ["set wr_singlescale", "set wr_vecnames", "ac dec 40 1meg 10g", "wrdata drift_zout.txt v(xdut.op) v(xdut.on)"]
     run(folder, "drift_zout", "output impedance, held switches, code 3", header, netlist, body, control)
@@ -61,7 +61,7 @@ def band_gains(folder, header, netlist):
         control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10",
                    f"tran 1p {stop} 0 2p" if stop else "run", f"wrdata drift_{name}.txt {' '.join(SAVED)}"]
         run(folder, f"drift_{name}", f"mixer transient at {if_hz / 1e6:g} MHz IF, code 3", header, netlist,
-            mixer_body(code=3, frf=f"{(tone.LO_HZ - if_hz) / 1e9:.6g}g") + "\n.save v(xdut.op) v(xdut.on)\n", control)
+            mixer_body(netlist, code=3, frf=f"{(tone.LO_HZ - if_hz) / 1e9:.6g}g") + "\n.save v(xdut.op) v(xdut.on)\n", control)
         table = read_table(folder / f"drift_{name}.txt", SAVED)
         time = table["time"]
         start, stop_time = tone.window(time[-1], periods, if_hz)

@@ -19,7 +19,7 @@ SAVED = ["v(portp)", "v(portn)", "v(ifp)", "v(ifn)"]
 def mixer_gain(folder, header, netlist, code, vdd, temp, prf_dbm=-40.0, step_scale=1.0):
     """Conversion gain in dB of one mixer transient."""
     name = f"mixer_code{code}_{vdd:g}v_{temp:g}c_{prf_dbm:g}dbm_step{step_scale:g}".replace("-", "m")
-    body = mixer_body(code=code, prf_dbm=f"{prf_dbm:g}", tstep_max=f"{2 * step_scale:g}p")
+    body = mixer_body(netlist, code=code, prf_dbm=f"{prf_dbm:g}", tstep_max=f"{2 * step_scale:g}p")
     run(folder, name, f"mixer transient, code {code}, {vdd:g} V, {temp:g} C", corner_header(header, vdd, temp), netlist,
         body, ["set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run", f"wrdata {name}.txt {' '.join(SAVED)}"])
     table = read_table(folder / f"{name}.txt", SAVED)
