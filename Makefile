@@ -1,15 +1,23 @@
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: mixer test codes levels compression step tian cm-step crossings noise lock clean
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout mixer test codes levels compression step tian cm-step crossings noise lock clean
+
+# Core layout: build/layout/core.mag and core.gds
+layout:
+	$(MAGIC) layout/core.tcl </dev/null
+	test -s build/layout/core.gds
 
 # Mixer bench at the typical corner: gain at codes 3 and 7, supply current
 mixer:
 	signoff sim signoff/gaymix.toml mixer --corner tt
 
-# What CI runs: unit tests, then every sign-off configuration, then the open items
+# What CI runs: unit tests, the layout, then every sign-off configuration, then the open items
 test:
 	python3 -m pytest -q tests
+	$(MAKE) layout
 	@mkdir -p build
 	@set -o pipefail; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \

@@ -3,13 +3,4 @@
 xpair vdd vss rfp rfn xp xn vg_rf nb_tail gm_pair
 xquad vss lop lon xp xn op on v_locm quad
 xload vdd vss op on v_cmref nb_cm cm_s cm_sense load
-
-* WIRE LOADS (estimates)
-* quad drains to the load and the IF buffer gates
-cw_op op vss 20f
-cw_on on vss 20f
-* RF and LO feeds across the core
-cw_rfp rfp vss 15f
-cw_rfn rfn vss 15f
-cw_cms cm_s vss 5f
 .ends core

@@ -30,9 +30,4 @@ xcg vg_rf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * about 2 kohm: 0.5 mA a side, a quarter of the pair current at tt
 xri1 vdd xp vss sky130_fd_pr__res_high_po w=1.41 l=7.47
 xri2 vdd xn vss sky130_fd_pr__res_high_po w=1.41 l=7.47
-
-* WIRE LOADS (estimates)
-cw_tail tail vss 20f
-cw_xp xp vss 15f
-cw_xn xn vss 15f
 .ends gm_pair

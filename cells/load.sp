@@ -19,19 +19,19 @@ xrs5 vdd source_n vss sky130_fd_pr__res_high_po w=5.73 l=1.36
 xrs6 vdd source_n vss sky130_fd_pr__res_high_po w=5.73 l=1.36
 
 * L = 0.5 for output resistance: at 0.25 the drain resistance near 1 kohm at
-* ff 85 C set Z_out, not R_L. 1440 um keeps the gate above the CMFB tail node at
-* ss_cold, where the pfet threshold nears 1.1 V.
+* ff 85 C set Z_out, not R_L. At 1440 um the drains put about 480 fF on op and
+* on; 960 um still keeps the gate above the CMFB tail node at ss_cold.
 xm7 op pgate source_p vdd sky130_fd_pr__pfet_01v8 w=960 l=0.5 nf=48 ad=139.2 as=145 pd=973.92 ps=1014.5
 xm8 on pgate source_n vdd sky130_fd_pr__pfet_01v8 w=960 l=0.5 nf=48 ad=139.2 as=145 pd=973.92 ps=1014.5
 
 * CMFB AMPLIFIER
 * The sense input sits on the diode side, so a rising cm_s lifts pgate and
-* cuts the PMOS current. Narrow inputs take a large Vgs, which drops the tail
-* node and gives pgate room to fall at code 7.
-xm9 mirror cm_sense tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm10 pgate v_cmref tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* long mirror: its Vsg puts the mirror node near the pgate that the load needs,
-* which keeps the systematic offset small, and L = 1 raises the amplifier's gain
+* cuts the PMOS current. The 4/2 inputs take a large Vgs, which drops the tail
+* node and gives pgate room to fall at code 7 with the narrower load PMOS.
+xm9 mirror cm_sense tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
+xm10 pgate v_cmref tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
+* long mirror: its Vsg puts the mirror node near the pgate that the load needs
+* at code 3, which keeps the systematic offset small there
 xm11 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
 xm12 pgate mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
 * two bias fingers, 40 uA
@@ -39,10 +39,7 @@ xm13 tail nb_cm vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=
 xm14 tail nb_cm vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * COMPENSATION
-* Miller capacitor of about 1.3 pF taken from cm_s, not from op and on: cm_s
+* Miller capacitor of about 0.5 pF taken from cm_s, not from op and on: cm_s
 * carries no differential signal, so the IF sees no extra load.
 xcc pgate cm_s sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-
-* WIRE LOADS (estimates)
-cw_pgate pgate vss 20f
 .ends load

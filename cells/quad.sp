@@ -16,8 +16,4 @@ xm6 op lon xn vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=6
 * 0.25 V below op with the -22 dBm IF swing
 xrl1 v_locm lop vss sky130_fd_pr__res_high_po w=2.85 l=0.94
 xrl2 v_locm lon vss sky130_fd_pr__res_high_po w=2.85 l=0.94
-
-* WIRE LOADS (estimates)
-cw_lop lop vss 10f
-cw_lon lon vss 10f
 .ends quad

@@ -1,0 +1,668 @@
+# GAYMIX mixer core, drawn with the kit's device generators
+
+# SIZES
+# Transistors as in the cells (total W, L and fingers), each drawn as equal
+# units of W / NF per finger
+set mos {
+    rf      {type n W 180  L 0.25 NF 36 units 2}
+    tail    {type n W 400  L 1    NF 40 units 2}
+    quad    {type n W 60   L 0.15 NF 12 units 2}
+    pload   {type p W 960  L 0.5  NF 48 units 2}
+    ota_in  {type n W 4    L 2    NF 2  units 2}
+    ota_mir {type p W 16   L 1    NF 2  units 2}
+    ota_bias {type n W 4   L 1    NF 1  units 1}
+}
+# Resistors: width, length and legs a side
+set res {
+    rt   {W 5.73 L 1.36 legs 3}
+    rinj {W 1.41 L 7.47 legs 1}
+    rl   {W 1.41 L 2.0  legs 2}
+    rs   {W 5.73 L 1.36 legs 3}
+    rlo  {W 2.85 L 0.94 legs 1}
+}
+set mim {
+    cg {W 30 L 30}
+    cc {W 15 L 15}
+}
+
+# cells are remade from nothing on every run
+set out build/layout
+file delete -force $out
+file mkdir $out
+cd $out
+
+# GEOMETRY HELPERS
+proc paintbox {layer x0 y0 x1 y1} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+# the generators need the default units, so these are restored
+proc cellbox {} {
+    set saved [lindex [units] 0]
+    units microns
+    select top cell
+    set b [box values]
+    select clear
+    units $saved
+    return $b
+}
+
+# UNIT CELLS
+# A MOS unit: gate bars joined by a spine, then m2 lines for gate, drain,
+# source and ring tie. Sources are the even stripes, so the outer ones.
+proc mos_unit {name spec {dummy 0}} {
+    global term
+    dict with spec {}
+    if {$dummy} {set units [expr {$NF / 2}]}
+    set w [expr {double($W) / $NF}]
+    set nf [expr {$NF / $units}]
+    load $name -silent
+    box values 0 0 0 0
+    set p [sky130::sky130_fd_pr__${type}fet_01v8_defaults]
+    dict set p w $w
+    dict set p l $L
+    dict set p nf $nf
+    dict set p viagt 100
+    sky130::sky130_fd_pr__${type}fet_01v8_draw $p
+    lassign [cellbox] bx0 by0 bx1 by1
+
+    set he [expr {($nf > 1 && $L < 0.185) ? 0.0925 : $L / 2.0}]
+    set dx [expr {2 * $he + 0.29}]
+    set gpc [expr {$type eq "n" ? 0.275 : 0.32}]
+    set yg [expr {$w / 2.0 + $gpc}]
+    set pad [expr {max($L - 0.16, 0.17) / 2.0 + 0.06}]
+    set x0 [expr {-$nf * $dx / 2.0}]
+    set xg1 [expr {-$x0 - $dx / 2.0 + $pad}]
+
+    # gate bars and spine
+    set xs [expr {$x0 - 0.29}]
+    paintbox m1 $xs [expr {$yg - 0.115}] $xg1 [expr {$yg + 0.115}]
+    paintbox m1 $xs [expr {-$yg - 0.115}] $xg1 [expr {-$yg + 0.115}]
+    paintbox m1 [expr {$xs - 0.26}] [expr {-$yg - 0.115}] $xs [expr {$yg + 0.155}]
+    paintbox via1 [expr {$xs - 0.26}] [expr {$yg - 0.165}] $xs [expr {$yg + 0.095}]
+
+    # m2 lines across the unit
+    set xl [expr {$xs - 0.36}]
+    set xr [expr {-$xl}]
+    set gl [list [expr {$yg - 0.235}] [expr {$yg + 0.165}]]
+    # Bands are kept near the stripe ends and at most 2 um high, since each
+    # crosses every stripe of the other terminal.
+    set band [expr {min($w / 2.0 - 0.39, 2.0)}]
+    set dl [list [expr {$w / 2.0 - 0.25 - $band}] [expr {$w / 2.0 - 0.25}]]
+    set sl [list [expr {-$w / 2.0 + 0.1}] [expr {-$w / 2.0 + 0.1 + $band}]]
+    set ring [expr {$by1 - 0.265}]
+    set tl [list [expr {$ring - 0.18}] [expr {$ring + 0.18}]]
+    foreach line [list $gl $dl $sl] {
+        paintbox m2 $xl [lindex $line 0] $xr [lindex $line 1]
+    }
+    paintbox m2 $bx0 [lindex $tl 0] $bx1 [lindex $tl 1]
+
+    # stripes to their lines
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$x0 + $k * $dx}]
+        lassign [expr {$k % 2 ? $dl : $sl}] y0 y1
+        paintbox m1 [expr {$x - 0.145}] $y0 [expr {$x + 0.145}] $y1
+        paintbox via1 [expr {$x - 0.13}] [expr {$y0 + 0.03}] [expr {$x + 0.13}] [expr {$y1 - 0.03}]
+    }
+
+    # ring tie along its top side
+    set cw [expr {$bx1 - 0.45}]
+    paintbox m1 [expr {-$cw}] [expr {$ring - 0.16}] $cw [expr {$ring + 0.16}]
+    for {set x [expr {-$cw + 0.1}]} {$x < $cw - 0.3} {set x [expr {$x + 1.0}]} {
+        paintbox via1 $x [expr {$ring - 0.13}] [expr {$x + 0.26}] [expr {$ring + 0.13}]
+    }
+    # a dummy has every line on its ring
+    if {$dummy} {
+        paintbox m2 $xl [lindex $sl 0] [expr {$xl + 0.3}] [lindex $tl 1]
+    }
+    save $name
+    dict set term $name [dict create box [list $bx0 $by0 $bx1 $by1] x [list $xl $xr] \
+        g $gl d $dl s $sl tie $tl]
+}
+
+# A resistor array: legs side by side, m2 pads on both ends of each leg.
+# The end legs are dummies, tied across and to the ring.
+proc res_unit {name spec sides} {
+    global term
+    dict with spec {}
+    set legs [expr {$sides * $legs}]
+    load $name -silent
+    box values 0 0 0 0
+    set kind sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $W]]
+    set p [sky130::${kind}_defaults]
+    dict set p l $L
+    dict set p nx [expr {$legs + 2}]
+    dict set p viagt 100
+    sky130::${kind}_draw $p
+    lassign [cellbox] bx0 by0 bx1 by1
+
+    set lb [expr {$L - 0.16}]
+    set pitch [expr {$W + 0.48}]
+    set ring [expr {$lb / 2.0 + 2.725}]
+    set y0 [expr {$lb / 2.0 + 0.1}]
+    set y1 [expr {$lb / 2.0 + 2.05}]
+    set pads {}
+    for {set i 0} {$i < $legs + 2} {incr i} {
+        set x [expr {($i - ($legs + 1) / 2.0) * $pitch}]
+        set hw [expr {$W / 2.0 - 0.1}]
+        if {$i == 0 || $i == $legs + 1} {
+            paintbox m1 [expr {$x - 0.3}] [expr {-$y1}] [expr {$x + 0.3}] [expr {$ring + 0.1}]
+            continue
+        }
+        foreach {end a b} [list top $y0 $y1 bot [expr {-$y1}] [expr {-$y0}]] {
+            paintbox m2 [expr {$x - $hw}] $a [expr {$x + $hw}] $b
+            paintbox via1 [expr {$x - $hw + 0.06}] [expr {$a + 0.06}] [expr {$x + $hw - 0.06}] [expr {$b - 0.06}]
+            lappend pads $end$i [list [expr {$x - $hw}] [expr {$x + $hw}] $a $b]
+        }
+    }
+    save $name
+    dict set term $name [dict create box [list $bx0 $by0 $bx1 $by1] {*}$pads]
+}
+
+# MIM: top plate on m4 over the cap, bottom plate on the m4 strip at its east side
+proc mim_unit {name spec} {
+    global term
+    dict with spec {}
+    load $name -silent
+    box values 0 0 0 0
+    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set p w $W
+    dict set p l $L
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw $p
+    lassign [cellbox] bx0 by0 bx1 by1
+    save $name
+    dict set term $name [dict create box [list $bx0 $by0 $bx1 $by1] \
+        top [list [expr {$bx0 + 0.4}] [expr {$bx1 - 1.86}] [expr {$by0 + 0.4}] [expr {$by1 - 0.4}]] \
+        bot [list [expr {$bx1 - 0.5}] [expr {$bx1 - 0.02}] [expr {$by0 + 0.2}] [expr {$by1 - 0.2}]]]
+}
+
+# PLACEMENT
+# place a unit with its lower left corner at x y; returns the instance
+proc place {inst cell x y} {
+    global term at
+    lassign [dict get $term $cell box] bx0 by0
+    set saved [lindex [units] 0]
+    units microns
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [expr {$x - $bx0}] [expr {$y - $by0}]
+    units $saved
+    dict set at $inst [list $cell [expr {$x - $bx0}] [expr {$y - $by0}]]
+    return $inst
+}
+
+proc size {cell} {
+    global term
+    lassign [dict get $term $cell box] bx0 by0 bx1 by1
+    return [list [expr {$bx1 - $bx0}] [expr {$by1 - $by0}]]
+}
+
+# a terminal of a placed instance as x0 x1 y0 y1
+proc pin_of {inst key} {
+    global term at
+    lassign [dict get $at $inst] cell ox oy
+    set t [dict get $term $cell]
+    switch $key {
+        g - d - s - tie {
+            lassign [dict get $t x] x0 x1
+            lassign [dict get $t $key] y0 y1
+        }
+        default {lassign [dict get $t $key] x0 x1 y0 y1}
+    }
+    return [list [expr {$x0 + $ox}] [expr {$x1 + $ox}] [expr {$y0 + $oy}] [expr {$y1 + $oy}]]
+}
+
+proc top_of {inst} {
+    global term at
+    lassign [dict get $at $inst] cell ox oy
+    return [expr {[lindex [dict get $term $cell box] 3] + $oy}]
+}
+proc mid {t} {return [expr {([lindex $t 0] + [lindex $t 1]) / 2.0}]}
+
+# ROUTING
+# horizontal m4 bus
+set length {}
+set spans {}
+proc addlen {net value} {
+    global length
+    if {![dict exists $length $net]} {dict set length $net 0.0}
+    dict set length $net [expr {[dict get $length $net] + $value}]
+}
+proc bus {net y0 y1 x0 x1} {
+    global length
+    paintbox m4 $x0 $y0 $x1 $y1
+    addlen $net [expr {abs($x1 - $x0)}]
+}
+
+# m3 drop from an m2 terminal to an m4 bus (y0 y1), with its vias
+proc drop {net x w t b} {
+    global length spans
+    dict lappend spans $net [expr {$x - $w / 2.0}] [expr {$x + $w / 2.0}]
+    lassign $t tx0 tx1 ty0 ty1
+    lassign $b by0 by1
+    set hw [expr {$w / 2.0}]
+    paintbox via2 [expr {$x - $hw + 0.05}] [expr {$ty0 + 0.05}] [expr {$x + $hw - 0.05}] [expr {$ty1 - 0.05}]
+    paintbox m3 [expr {$x - $hw}] [expr {min($ty0, $by0)}] [expr {$x + $hw}] [expr {max($ty1, $by1)}]
+    paintbox via3 [expr {$x - $hw + 0.05}] [expr {$by0 + 0.05}] [expr {$x + $hw - 0.05}] [expr {$by1 - 0.05}]
+    paintbox m4 [expr {$x - $hw}] $by0 [expr {$x + $hw}] $by1
+    addlen $net [expr {abs(($ty0 + $ty1 - $by0 - $by1) / 2.0)}]
+}
+
+# the buses of a channel, each across its drops; pins extend one to the edge
+proc buses {ch} {
+    global spans
+    dict for {net track} $ch {
+        if {![dict exists $spans $net] || $net in {rfp rfn lop lon}} continue
+        set xs [lsort -real [dict get $spans $net]]
+        bus $net {*}$track [lindex $xs 0] [lindex $xs end]
+    }
+}
+# A pair of mirrored buses: the same span S about the centre, each out to
+# its pin's end, then the shorter net's bus is lengthened to even the pair.
+proc pair_buses {a b ch ends} {
+    global spans length
+    set far 0
+    foreach net [list $a $b] {
+        foreach x [dict get $spans $net] {set far [expr {max($far, abs($x))}]}
+    }
+    lassign $ends ea eb
+    foreach net [list $a $b] end [list $ea $eb] {
+        lassign [dict get $ch $net] y0 y1
+        set x0 [expr {$end < 0 ? $end : -$far}]
+        set x1 [expr {$end > 0 ? $end : $far}]
+        bus $net $y0 $y1 $x0 $x1
+        dict set spans $net [list $x0 $x1]
+    }
+    set extra [expr {[dict get $length $a] - [dict get $length $b]}]
+    set net [expr {$extra > 0 ? $b : $a}]
+    set end [expr {$extra > 0 ? $eb : $ea}]
+    set extra [expr {abs($extra)}]
+    lassign [dict get $ch $net] y0 y1
+    lassign [dict get $spans $net] x0 x1
+    if {$end == 0} {
+        bus $net $y0 $y1 [expr {$x0 - $extra / 2.0}] $x0
+        bus $net $y0 $y1 $x1 [expr {$x1 + $extra / 2.0}]
+    } elseif {$end < 0} {
+        bus $net $y0 $y1 $x1 [expr {$x1 + $extra}]
+    } else {
+        bus $net $y0 $y1 [expr {$x0 - $extra}] $x0
+    }
+}
+
+proc edge_pin {net ch side} {
+    global spans xedge
+    set xs [lsort -real [dict get $spans $net]]
+    lassign [dict get $ch $net] y0 y1
+    set x [expr {$side < 0 ? [lindex $xs 0] : [lindex $xs end]}]
+    bus $net $y0 $y1 $x [expr {$side * $xedge}]
+    label_pin $net m4 [expr {$side * $xedge - ($side > 0)}] $y0 [expr {$side * $xedge + ($side < 0)}] $y1
+}
+
+# m2 bridge between two terminals on one row
+proc bridge {a b} {
+    lassign $a ax0 ax1 ay0 ay1
+    lassign $b bx0 bx1
+    paintbox m2 [expr {min($ax0, $bx0)}] $ay0 [expr {max($ax1, $bx1)}] $ay1
+}
+
+# m2 terminal to an m3 rail at x
+proc to_rail {t x w} {
+    lassign $t tx0 tx1 ty0 ty1
+    set hw [expr {$w / 2.0}]
+    paintbox m2 [expr {min($tx0, $x - $hw)}] $ty0 [expr {max($tx1, $x + $hw)}] $ty1
+    paintbox m2 [expr {$x - $hw}] [expr {$ty0 - 0.1}] [expr {$x + $hw}] [expr {$ty1 + 0.1}]
+    paintbox via2 [expr {$x - $hw + 0.05}] [expr {$ty0 - 0.05}] [expr {$x + $hw - 0.05}] [expr {$ty1 + 0.05}]
+}
+
+proc label_pin {net layer x0 y0 x1 y1} {
+    paintbox $layer $x0 $y0 $x1 $y1
+    label $net c $layer
+}
+
+# DRAW THE UNITS
+foreach name {rf tail quad pload ota_in ota_mir ota_bias} {
+    mos_unit u_$name [dict get $mos $name]
+}
+mos_unit u_rf_dummy [dict get $mos rf] 1
+foreach name {rt rinj rl rs} {
+    res_unit r_$name [dict get $res $name] 2
+}
+# one array on each side of the quad
+res_unit r_rlo [dict get $res rlo] 1
+foreach name {cg cc} {
+    mim_unit c_$name [dict get $mim $name]
+}
+
+load core
+box values 0 0 0 0
+
+# a row of units centred on x = 0, bottom at y; returns its top
+proc row {y units} {
+    set width 0
+    foreach {inst cell} $units {set width [expr {$width + [lindex [size $cell] 0]}]}
+    set x [expr {-$width / 2.0}]
+    set top $y
+    foreach {inst cell} $units {
+        place $inst $cell $x $y
+        lassign [size $cell] w h
+        set x [expr {$x + $w}]
+        set top [expr {max($top, $y + $h)}]
+    }
+    return $top
+}
+
+# m4 tracks above y: returns the tracks and sets the channel's top
+set pitch 1.6
+set wide 0.8
+proc channel {y names topvar} {
+    global pitch wide
+    upvar $topvar top
+    set tracks {}
+    set k 0
+    foreach name $names {
+        set y0 [expr {$y + 0.6 + $k * $pitch}]
+        dict set tracks $name [list $y0 [expr {$y0 + $wide}]]
+        incr k
+    }
+    set top [expr {$y + 0.6 + $k * $pitch + 0.4}]
+    return $tracks
+}
+
+# x of a slot in an instance, as a fraction of its half width
+proc slot {inst f} {
+    global term at
+    lassign [dict get $at $inst] cell ox
+    lassign [dict get $term $cell x] x0 x1
+    return [expr {$ox + $f * ($x1 - $x0) / 2.0}]
+}
+
+# m3 jumper between two m2 terminals
+proc jumper {x w a b} {
+    set hw [expr {$w / 2.0}]
+    foreach t [list $a $b] {
+        lassign $t tx0 tx1 ty0 ty1
+        paintbox via2 [expr {$x - $hw + 0.05}] [expr {$ty0 + 0.05}] [expr {$x + $hw - 0.05}] [expr {$ty1 - 0.05}]
+    }
+    paintbox m3 [expr {$x - $hw}] [expr {min([lindex $a 2], [lindex $b 2])}] [expr {$x + $hw}] [expr {max([lindex $a 3], [lindex $b 3])}]
+}
+
+# FLOORPLAN
+# bottom to top: R_T, tail, RF pair, quad with R_inj and R_LO beside it,
+# R_L, load PMOS, R_S, CMFB amplifier; m4 channels between them
+set y 3.0
+set top [row $y {rt r_rt}]
+set ch1 [channel $top {rfp rfn nb_tail} y]
+set top [row $y {t0 u_tail t1 u_tail}]
+set top [row $top {d0 u_rf_dummy a0 u_rf b0 u_rf b1 u_rf a1 u_rf d1 u_rf_dummy}]
+set ch2 [channel $top {xp xn} y]
+set yq $y
+set top [row $y {q00 u_quad q01 u_quad q02 u_quad q03 u_quad}]
+set top [row $top {q10 u_quad q11 u_quad q12 u_quad q13 u_quad}]
+set quad_half [expr {2 * [lindex [size u_quad] 0]}]
+lassign [size r_rlo] wlo hlo
+place lo0 r_rlo [expr {-$quad_half - 0.5 - $wlo}] [expr {$yq + ($top - $yq - $hlo) / 2.0}]
+place lo1 r_rlo [expr {$quad_half + 0.5}] [expr {$yq + ($top - $yq - $hlo) / 2.0}]
+lassign [size r_rinj] wri hri
+place inj r_rinj [expr {-$quad_half - 1.0 - $wlo - $wri}] $yq
+set top [expr {max($top, $yq + $hri)}]
+set ch3 [channel $top {lop lon v_locm op on} y]
+set top [row $y {rl r_rl}]
+set top [row $top {p00 u_pload p01 u_pload}]
+set top [row $top {p10 u_pload p11 u_pload}]
+set ch4 [channel $top {source_p source_n} y]
+set top [row $y {rs r_rs}]
+set ch5 [channel $top {vdd cm_s tail_o pgate mirror cm_sense v_cmref nb_cm} y]
+set top [row $y {m13 u_ota_bias m9a u_ota_in m10a u_ota_in m10b u_ota_in m9b u_ota_in m14 u_ota_bias}]
+set top [row $top {m11a u_ota_mir m12a u_ota_mir m12b u_ota_mir m11b u_ota_mir}]
+set ytop [expr {$top + 2.0}]
+
+# SUPPLY RAILS
+# vdd inside, vss outside on m3, the height of the core
+set half 0
+foreach inst [dict keys $at] {
+    lassign [dict get $at $inst] cell ox
+    lassign [dict get $term $cell box] bx0 by0 bx1 by1
+    set half [expr {max($half, abs($ox + $bx0), abs($ox + $bx1))}]
+}
+set rail 1.5
+set xdd [expr {$half + 0.6 + $rail / 2.0}]
+set xss [expr {$xdd + $rail + 0.5}]
+set xedge [expr {$xss + $rail / 2.0 + 1.0}]
+foreach side {-1 1} {
+    paintbox m3 [expr {$side * $xdd - $rail / 2.0}] 0 [expr {$side * $xdd + $rail / 2.0}] $ytop
+    paintbox m3 [expr {$side * $xss - $rail / 2.0}] 0 [expr {$side * $xss + $rail / 2.0}] $ytop
+}
+proc vss_line {t side} {global xss rail; to_rail $t [expr {$side * $xss}] $rail}
+proc vdd_line {t side} {global xdd rail; to_rail $t [expr {$side * $xdd}] $rail}
+
+# RF INPUT AND TERMINATION
+# Legs alternate rfp and rfn; each net has a drop to its gate units at
+# mirrored places, so both routes are mirror images of one length.
+set legs [expr {2 * [dict get $res rt legs]}]
+set w_rf 1.0
+for {set i 1} {$i <= $legs} {incr i} {
+    set net [expr {$i % 2 ? "rfp" : "rfn"}]
+    set t [pin_of rt top$i]
+    drop $net [mid $t] $w_rf $t [dict get $ch1 $net]
+}
+bridge [pin_of rt bot1] [pin_of rt bot$legs]
+foreach {inst net f} {a0 rfp -0.9 a1 rfp 0.9 b0 rfn -0.9 b1 rfn 0.9} {
+    drop $net [slot $inst $f] 0.5 [pin_of $inst g] [dict get $ch1 $net]
+}
+set xpin [expr {[lindex [pin_of rt top1] 1] / 2.0 + [lindex [pin_of rt top2] 0] / 2.0}]
+foreach {net side} {rfp -1 rfn 1} {
+    lassign [dict get $ch1 $net] y0 y1
+    set x [expr {$side * abs($xpin)}]
+    dict lappend spans $net $x
+    addlen $net $y1
+    paintbox m3 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] $y1
+    paintbox via3 [expr {$x - 0.2}] [expr {$y0 + 0.05}] [expr {$x + 0.2}] [expr {$y1 - 0.05}]
+    label_pin $net m3 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 1.0
+}
+
+# centre tap to its MIM on the east side
+lassign [size c_cg] wcg hcg
+place cg c_cg [expr {$xss + $rail / 2.0}] 0
+set t [pin_of rt bot$legs]
+lassign [pin_of cg top] cx0 cx1 cy0 cy1
+set yv [expr {([lindex $t 2] + [lindex $t 3]) / 2.0}]
+set xv [mid $t]
+paintbox via2 [expr {$xv - 0.5}] [expr {[lindex $t 2] + 0.05}] [expr {$xv + 0.5}] [expr {[lindex $t 3] - 0.05}]
+paintbox m3 [expr {$xv - 0.6}] [lindex $t 2] [expr {$xv + 0.6}] [lindex $t 3]
+paintbox via3 [expr {$xv - 0.5}] [expr {[lindex $t 2] + 0.05}] [expr {$xv + 0.5}] [expr {[lindex $t 3] - 0.05}]
+paintbox m4 [expr {$xv - 0.6}] [expr {$yv - 0.6}] [expr {$cx0 + 1.0}] [expr {$yv + 0.6}]
+label_pin vg_rf m4 [expr {$xss + 1.0}] [expr {$yv - 0.6}] [expr {$xss + 2.0}] [expr {$yv + 0.6}]
+
+# TAIL
+bridge [pin_of t0 g] [pin_of t1 g]
+drop nb_tail [slot t0 -0.95] 0.5 [pin_of t0 g] [dict get $ch1 nb_tail]
+edge_pin nb_tail $ch1 -1
+foreach {inst side} {t0 -1 t1 1} {
+    vss_line [pin_of $inst s] $side
+    vss_line [pin_of $inst tie] $side
+}
+bridge [pin_of a0 s] [pin_of a1 s]
+foreach {inst f tail} {a0 0.82 t0 b0 0.82 t0 b1 -0.82 t1 a1 -0.82 t1} {
+    jumper [slot $inst $f] 1.0 [pin_of $tail d] [pin_of $inst s]
+}
+vss_line [pin_of d0 tie] -1
+vss_line [pin_of d1 tie] 1
+
+# RF PAIR DRAINS
+bridge [pin_of b0 d] [pin_of b1 d]
+bridge [pin_of b0 g] [pin_of b1 g]
+foreach {inst net} {a0 xp b0 xn b1 xn a1 xp} {
+    foreach f {-0.36 0.36} {
+        drop $net [slot $inst $f] 1.0 [pin_of $inst d] [dict get $ch2 $net]
+    }
+}
+pair_buses rfp rfn $ch1 {0 0}
+buses $ch1
+
+# QUAD
+# Columns 0 to 3 in two rows; each row reads M3 M4 M6 M5 and M5 M6 M4 M3, so
+# every switch has one unit in each row, at mirrored places.
+set quad {
+    q10 {op lop xp} q11 {on lon xp} q12 {op lon xn} q13 {on lop xn}
+    q00 {on lop xn} q01 {op lon xn} q02 {on lon xp} q03 {op lop xp}
+}
+foreach r {0 1} {
+    bridge [pin_of q${r}1 g] [pin_of q${r}2 g]
+    bridge [pin_of q${r}0 s] [pin_of q${r}1 s]
+    bridge [pin_of q${r}2 s] [pin_of q${r}3 s]
+}
+# slots in each column: q1 drain, q0 drain, q1 gate, q0 gate, source
+foreach {c side} {0 1 1 1 2 -1 3 -1} {
+    foreach {r f} {1 -0.77 0 -0.385} {
+        set inst q$r$c
+        lassign [dict get $quad $inst] drain gate source
+        drop $drain [slot $inst [expr {$side * $f}]] 0.5 [pin_of $inst d] [dict get $ch3 $drain]
+    }
+}
+foreach {c side} {0 1 3 -1} {
+    foreach {r f} {1 0 0 0.385} {
+        set inst q$r$c
+        lassign [dict get $quad $inst] drain gate source
+        drop $gate [slot $inst [expr {$side * $f}]] 0.5 [pin_of $inst g] [dict get $ch3 $gate]
+    }
+}
+foreach {inst f} {q11 0 q01 0.385 q12 0 q02 -0.385} {
+    drop lon [slot $inst $f] 0.5 [pin_of $inst g] [dict get $ch3 lon]
+}
+foreach {inst f} {q10 0.77 q01 0.77 q13 -0.77 q02 -0.77} {
+    lassign [dict get $quad $inst] drain gate source
+    drop $source [slot $inst $f] 0.5 [pin_of $inst s] [dict get $ch2 $source]
+}
+
+# LO gate resistors, mirrored on either side of the quad
+foreach {inst net side} {lo0 lop 1 lo1 lon -1} {
+    set t [pin_of $inst bot1]
+    drop $net [expr {[mid $t] - $side * 0.6}] 0.5 $t [dict get $ch3 $net]
+    set t [pin_of $inst top1]
+    drop v_locm [expr {[mid $t] + $side * 0.6}] 0.5 $t [dict get $ch3 v_locm]
+}
+
+# injection resistors from vdd
+vdd_line [pin_of inj top1] -1
+bridge [pin_of inj top1] [pin_of inj top2]
+foreach {i net} {1 xp 2 xn} {
+    set t [pin_of inj bot$i]
+    drop $net [mid $t] 0.5 $t [dict get $ch2 $net]
+}
+buses $ch2
+
+# LOAD RESISTORS
+# legs interleaved op on on op
+foreach {i net} {1 op 2 on 3 on 4 op} {
+    set t [pin_of rl bot$i]
+    drop $net [mid $t] 0.5 $t [dict get $ch3 $net]
+}
+bridge [pin_of rl top1] [pin_of rl top4]
+set t [pin_of rl top1]
+drop cm_s [expr {[lindex $t 0] + 0.25}] 0.5 $t [dict get $ch5 cm_s]
+
+# LOAD PMOS
+# two by two, M7 M8 over M8 M7
+set load {p00 {op source_p} p01 {on source_n} p10 {on source_n} p11 {op source_p}}
+foreach r {0 1} {
+    bridge [pin_of p${r}0 g] [pin_of p${r}1 g]
+    vdd_line [pin_of p${r}0 tie] -1
+    vdd_line [pin_of p${r}1 tie] 1
+    drop pgate 0 0.5 [pin_of p${r}0 g] [dict get $ch5 pgate]
+}
+foreach {inst side} {p00 1 p01 -1 p10 1 p11 -1} {
+    lassign [dict get $load $inst] drain source
+    set r [string index $inst 1]
+    set fd [expr {$r ? {-0.6 -0.2} : {-0.8 -0.4}}]
+    set fs [expr {$r ? {0.1 0.5} : {0.25 0.65}}]
+    foreach f $fd {drop $drain [slot $inst [expr {$side * $f}]] 1.0 [pin_of $inst d] [dict get $ch3 $drain]}
+    foreach f $fs {drop $source [slot $inst [expr {$side * $f}]] 1.0 [pin_of $inst s] [dict get $ch4 $source]}
+}
+
+# DEGENERATION
+set legs [expr {2 * [dict get $res rs legs]}]
+for {set i 1} {$i <= $legs} {incr i} {
+    set net [expr {$i % 2 ? "source_p" : "source_n"}]
+    set t [pin_of rs bot$i]
+    drop $net [mid $t] 1.0 $t [dict get $ch4 $net]
+}
+vdd_line [pin_of rs top1] -1
+vdd_line [pin_of rs top$legs] 1
+bridge [pin_of rs top1] [pin_of rs top$legs]
+buses $ch4
+
+# CMFB AMPLIFIER
+# inputs as M9 M10 M10 M9 between the two bias devices, mirror as M11 M12 M12 M11
+bridge [pin_of m9a s] [pin_of m9b s]
+bridge [pin_of m10a g] [pin_of m10b g]
+bridge [pin_of m10a d] [pin_of m10b d]
+bridge [pin_of m11a g] [pin_of m11b g]
+bridge [pin_of m11a s] [pin_of m11b s]
+bridge [pin_of m12a d] [pin_of m12b d]
+foreach {inst side} {m13 -1 m14 1} {
+    drop nb_cm [slot $inst [expr {$side * 0.65}]] 0.5 [pin_of $inst g] [dict get $ch5 nb_cm]
+    drop tail_o [slot $inst 0] 0.5 [pin_of $inst d] [dict get $ch5 tail_o]
+    vss_line [pin_of $inst s] $side
+}
+vss_line [pin_of m13 tie] -1
+vss_line [pin_of m14 tie] 1
+foreach {inst side} {m9a -1 m9b 1} {
+    drop cm_sense [slot $inst [expr {$side * 0.65}]] 0.5 [pin_of $inst g] [dict get $ch5 cm_sense]
+    drop mirror [slot $inst 0] 0.5 [pin_of $inst d] [dict get $ch5 mirror]
+    drop tail_o [slot $inst [expr {-$side * 0.65}]] 0.5 [pin_of $inst s] [dict get $ch5 tail_o]
+}
+foreach {inst side} {m10a -1 m10b 1} {
+    drop v_cmref [slot $inst [expr {$side * 0.65}]] 0.5 [pin_of $inst g] [dict get $ch5 v_cmref]
+    drop pgate [slot $inst 0] 0.5 [pin_of $inst d] [dict get $ch5 pgate]
+}
+vdd_line [pin_of m11a s] -1
+vdd_line [pin_of m11b s] 1
+vdd_line [pin_of m11a tie] -1
+vdd_line [pin_of m11b tie] 1
+foreach {inst side} {m11a -1 m11b 1} {
+    drop mirror [slot $inst 0] 0.5 [pin_of $inst d] [dict get $ch5 mirror]
+}
+set t [pin_of m12b d]
+drop pgate [expr {[lindex $t 0] + 0.25}] 0.5 $t [dict get $ch5 pgate]
+set t [pin_of m12a g]
+drop mirror [expr {[lindex $t 1] - 0.25}] 0.5 $t [dict get $ch5 mirror]
+
+# compensation MIM beside the amplifier, east of the rails
+lassign [size c_cc] wcc hcc
+set ycc [expr {[lindex [dict get $ch5 nb_cm] 1] + 1.0}]
+place cc c_cc [expr {$xss + $rail / 2.0 + 1.5}] $ycc
+lassign [pin_of cc top] cx0 cx1 cy0 cy1
+lassign [pin_of cc bot] sx0 sx1 sy0 sy1
+lassign [dict get $ch5 pgate] py0 py1
+set xp [expr {$cx0 + 1.0}]
+dict lappend spans pgate [expr {$xp + 0.5}]
+paintbox m4 [expr {$xp - 0.5}] $py0 [expr {$xp + 0.5}] [expr {$cy0 + 1.0}]
+lassign [dict get $ch5 cm_s] sy0b sy1b
+dict lappend spans cm_s $sx1
+paintbox m4 $sx0 $sy0b $sx1 [expr {$sy0 + 1.0}]
+buses $ch5
+foreach net {cm_s v_cmref nb_cm cm_sense} {edge_pin $net $ch5 -1}
+
+# PINS
+buses $ch3
+pair_buses lop lon $ch3 [list [expr {-$xedge}] $xedge]
+foreach net {lop lon} side {-1 1} {
+    lassign [dict get $ch3 $net] y0 y1
+    label_pin $net m4 [expr {$side * $xedge - ($side > 0)}] $y0 [expr {$side * $xedge + ($side < 0)}] $y1
+}
+edge_pin v_locm $ch3 -1
+edge_pin op $ch3 -1
+edge_pin on $ch3 1
+label_pin vdd m3 [expr {-$xdd - $rail / 2.0}] [expr {$ytop - 2.0}] [expr {-$xdd + $rail / 2.0}] $ytop
+label_pin vss m3 [expr {-$xss - $rail / 2.0}] [expr {$ytop - 2.0}] [expr {-$xss + $rail / 2.0}] $ytop
+
+foreach net {rfp rfn lop lon} {puts [format "route %s %.2f um" $net [dict get $length $net]]}
+select top cell
+set saved [lindex [units] 0]
+units microns
+lassign [box values] x0 y0 x1 y1
+units $saved
+puts [format "core %.2f x %.2f um" [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
+save core
+gds write core
+quit -noprompt
