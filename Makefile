@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout mixer test codes levels compression step tian cm-step crossings noise lock clean
+.PHONY: layout mixer test codes levels compression step tian cm-step quad-gaps drift crossings noise lock clean
 
 # Core layout: build/layout/core.mag and core.gds
 layout:
@@ -46,8 +46,12 @@ tian: BENCH = stability_tian --corner tt,ss_cold
 tian: ABOUT = CMFB phase margin by voltage injection and by Tian's method, code 0
 cm-step: BENCH = cm_step
 cm-step: ABOUT = 150 uA common-mode step into op and on, codes 0, 3 and 7, every corner
+quad-gaps: BENCH = quad_gaps --schematic
+quad-gaps: ABOUT = quad current a side over the LO period at -22 dBm, code 3, every corner
+drift: BENCH = drift --schematic --at vdd=1.71,1.89
+drift: ABOUT = drift terms at every corner and both supply ends, code 3
 
-codes levels step compression tian cm-step:
+codes levels step compression tian cm-step quad-gaps drift:
 	$(RECORD)
 
 # Shortest bench of each block at the crossings of the ranges, one run a corner.

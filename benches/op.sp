@@ -42,28 +42,36 @@ clp ifp 0 200f
 rln ifn 0 1k
 cln ifn 0 200f
 
+* DEGENERATION REPLICA
+* The quad current a side is taken from the drop across the load PMOS
+* degeneration, since device currents cannot be probed on an extracted core.
+* This copy of its three legs, at the same corner and temperature, gives their
+* resistance; R_L carries no DC, so the PMOS current is the quad's.
+vrsref rsref 0 dc 0.1
+xrsref1 rsref 0 0 sky130_fd_pr__res_high_po w=5.73 l=1.36
+xrsref2 rsref 0 0 sky130_fd_pr__res_high_po w=5.73 l=1.36
+xrsref3 rsref 0 0 sky130_fd_pr__res_high_po w=5.73 l=1.36
+
 * Eleven IF periods of settling, for the common-mode loop and the bias lines. The
 * RF tone is at -22 dBm so that the IF swing is counted.
 .param tsettle=41.667n tstop={tsettle+4*3.78788n}
 .param tstep_max=2p
 .tran 1p {tstop} 0 {tstep_max}
-.save v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair.tail) v(ifp) v(ifn) v(vdd)
-.save @m.xdut.xcore.xquad.xm3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xquad.xm4.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xcore.xquad.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xquad.xm6.msky130_fd_pr__nfet_01v8[id]
+.save v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair.tail) v(xdut.xcore.xload.source_p) v(xdut.xcore.xload.source_n) v(ifp) v(ifn) v(vdd) i(vrsref)
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 run
-wrdata op_code3.txt v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair.tail) v(ifp) v(ifn) v(vdd) @m.xdut.xcore.xquad.xm3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xquad.xm4.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xquad.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xquad.xm6.msky130_fd_pr__nfet_01v8[id]
+wrdata op_code3.txt v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair.tail) v(xdut.xcore.xload.source_p) v(xdut.xcore.xload.source_n) v(ifp) v(ifn) v(vdd) i(vrsref)
 alterparam code=0
 reset
 run
-wrdata op_code0.txt v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair.tail) v(ifp) v(ifn) v(vdd) @m.xdut.xcore.xquad.xm3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xquad.xm4.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xquad.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xquad.xm6.msky130_fd_pr__nfet_01v8[id]
+wrdata op_code0.txt v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair.tail) v(xdut.xcore.xload.source_p) v(xdut.xcore.xload.source_n) v(ifp) v(ifn) v(vdd) i(vrsref)
 alterparam code=7
 reset
 run
-wrdata op_code7.txt v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair.tail) v(ifp) v(ifn) v(vdd) @m.xdut.xcore.xquad.xm3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xquad.xm4.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xquad.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xquad.xm6.msky130_fd_pr__nfet_01v8[id]
+wrdata op_code7.txt v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair.tail) v(xdut.xcore.xload.source_p) v(xdut.xcore.xload.source_n) v(ifp) v(ifn) v(vdd) i(vrsref)
 .endc
 .end

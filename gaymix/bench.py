@@ -55,14 +55,19 @@ def mixer_figures(folder):
     return figures
 
 
+OP_PROBES = ["v(lop)", "v(lon)", "v(xdut.op)", "v(xdut.on)", "v(xdut.xcore.xp)", "v(xdut.xcore.xn)",
+             "v(xdut.xcore.xpair.tail)", "v(xdut.xcore.xload.source_p)", "v(xdut.xcore.xload.source_n)",
+             "v(ifp)", "v(ifn)", "v(vdd)", "i(vrsref)"]
+REPLICA_VOLTS = 0.1  # across the bench's copy of the degeneration legs
+QUAD_DEVICES = [f"@m.xdut.xcore.xquad.xm{index}.msky130_fd_pr__nfet_01v8[id]" for index in (3, 4, 5, 6)]
+RF_PEAK_MA = 0.44  # RF current peak a side at -22 dBm: 25 mS times 17.7 mV at each gate
+
+
 def op_figures(folder):
     """The node budget with the LO running at codes 3 and 7, the quad current at code 0 too."""
     figures = {}
     for code in (3, 0, 7):
-        names = ["v(lop)", "v(lon)", "v(xdut.op)", "v(xdut.on)", "v(xdut.xcore.xp)", "v(xdut.xcore.xn)",
-                 "v(xdut.xcore.xpair.tail)", "v(ifp)", "v(ifn)", "v(vdd)"]
-        devices = [f"@m.xdut.xcore.xquad.xm{index}.msky130_fd_pr__nfet_01v8[id]" for index in (3, 4, 5, 6)]
-        table = read_table(folder / f"op_code{code}.txt", names + devices)
+        table = read_table(folder / f"op_code{code}.txt", OP_PROBES)
         time = table["time"]
         start, stop = _last_window(time)
 
@@ -72,28 +77,51 @@ def op_figures(folder):
         def mean(values):
             return measure.average(time, values, start, stop)
 
-        quad_p = mean(table[devices[0]] + table[devices[1]])
-        quad_n = mean(table[devices[2]] + table[devices[3]])
+        # quad current a side from the drop across the PMOS degeneration
+        replica_amps = -mean(table["i(vrsref)"])
+        if not replica_amps > 0:
+            raise BenchError(f"the degeneration replica carries {replica_amps:g} A")
+        ohms = REPLICA_VOLTS / replica_amps
+        sides = [mean(table["v(vdd)"] - table[f"v(xdut.xcore.xload.source_{side})"]) / ohms for side in "pn"]
         suffix = "" if code == 3 else f"_code{code}"
-        figures[f"quad_ma{suffix}"] = 1e3 * min(quad_p, quad_n)
+        figures[f"quad_ma{suffix}"] = 1e3 * min(sides)
         if code == 0:
             continue
 
         op, on = table["v(xdut.op)"], table["v(xdut.on)"]
         xp, xn, tail = table["v(xdut.xcore.xp)"], table["v(xdut.xcore.xn)"], table["v(xdut.xcore.xpair.tail)"]
         figures[f"headroom_v{suffix}"] = lowest(np.minimum(op, on) - np.maximum(xp, xn))
+        figures[f"pair_vds_v{suffix}"] = lowest(np.minimum(xp, xn) - tail)
 
         # pair Vds where the LO crosses, when both quad halves share the current
         instants = measure.crossings(time, table["v(lop)"] - table["v(lon)"], start, stop)
         if len(instants) < 2 * KEPT_PERIODS:
             raise BenchError(f"only {len(instants)} LO crossings in the window")
-        figures[f"pair_vds_v{suffix}"] = float(np.min(np.interp(instants, time, np.minimum(xp, xn) - tail)))
+        figures[f"pair_vds_crossing_v{suffix}"] = float(np.min(np.interp(instants, time, np.minimum(xp, xn) - tail)))
         figures[f"tail_vds_v{suffix}"] = lowest(tail)
         figures[f"gate_max_v{suffix}"] = measure.maximum(time, np.maximum(table["v(lop)"], table["v(lon)"]), start, stop)
         figures[f"pmos_v{suffix}"] = lowest(table["v(vdd)"] - np.maximum(op, on))
         figures[f"if_dc_v{suffix}"] = min(mean(table["v(ifp)"]), mean(table["v(ifn)"]))
         figures[f"xp_mean_v{suffix}"] = mean(xp)
         figures[f"op_mean_v{suffix}"] = mean(op)
+    return figures
+
+
+def quad_gap_figures(folder):
+    """Least quad current a side over the LO period, and the share of the period below the RF current peak."""
+    table = read_table(folder / "quad_gaps.txt", QUAD_DEVICES)
+    time = table["time"]
+    start, stop = _last_window(time)
+    inside = (time >= start) & (time <= stop)
+    figures = {}
+    for side, pair in (("p", QUAD_DEVICES[:2]), ("n", QUAD_DEVICES[2:])):
+        current = 1e3 * (table[pair[0]] + table[pair[1]])
+        figures[f"quad_min_{side}_ma"] = measure.minimum(time, current, start, stop)
+        figures[f"quad_mean_{side}_ma"] = measure.average(time, current, start, stop)
+        below = (current < RF_PEAK_MA).astype(float)
+        figures[f"quad_gap_{side}_pct"] = 100 * measure.average(time[inside], below[inside], time[inside][0], time[inside][-1])
+    figures["quad_min_ma"] = min(figures["quad_min_p_ma"], figures["quad_min_n_ma"])
+    figures["quad_gap_pct"] = max(figures["quad_gap_p_pct"], figures["quad_gap_n_pct"])
     return figures
 
 
@@ -132,7 +160,8 @@ def isolation_figures(folder):
     return figures
 
 
-BENCHES = {"mixer": mixer_figures, "op": op_figures, "noise": noise_figures, "isolation": isolation_figures}
+BENCHES = {"mixer": mixer_figures, "op": op_figures, "quad_gaps": quad_gap_figures, "noise": noise_figures,
+           "isolation": isolation_figures}
 
 
 def main(argv):

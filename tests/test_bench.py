@@ -112,17 +112,21 @@ def test_noise_figures_need_the_if_point(tmp_path):
         bench.noise_figures(tmp_path)
 
 
-def op_file(path, code, quad_amps):
+DEGENERATION_OHMS = 50.0
+
+
+def op_file(path, code, quad_amps, unequal=0.0):
     time = grid()
     lo = 0.45 * np.sin(2 * np.pi * tone.LO_HZ * time)
     lop, lon = 1.4 + lo, 1.4 - lo
     xp = 0.6 + 0.2 * np.abs(lo) / 0.45
-    device = np.full_like(time, quad_amps / 2)
-    columns = {"v(lop)": lop, "v(lon)": lon, "v(xdut.op)": np.full_like(time, 1.3), "v(xdut.on)": np.full_like(time, 1.25),
-               "v(xdut.xcore.xp)": xp, "v(xdut.xcore.xn)": xp - 0.01, "v(xdut.xcore.xpair.tail)": np.full_like(time, 0.3),
-               "v(ifp)": np.full_like(time, 0.45), "v(ifn)": np.full_like(time, 0.42), "v(vdd)": np.full_like(time, 1.71)}
-    for index in (3, 4, 5, 6):
-        columns[f"@m.xdut.xcore.xquad.xm{index}.msky130_fd_pr__nfet_01v8[id]"] = device
+    flat = np.full_like(time, 1.0)
+    columns = {"v(lop)": lop, "v(lon)": lon, "v(xdut.op)": 1.3 * flat, "v(xdut.on)": 1.25 * flat,
+               "v(xdut.xcore.xp)": xp, "v(xdut.xcore.xn)": xp - 0.01, "v(xdut.xcore.xpair.tail)": 0.3 + 0.6 * np.abs(lo),
+               "v(xdut.xcore.xload.source_p)": (1.71 - (quad_amps + unequal) * DEGENERATION_OHMS) * flat,
+               "v(xdut.xcore.xload.source_n)": (1.71 - quad_amps * DEGENERATION_OHMS) * flat,
+               "v(ifp)": 0.45 * flat, "v(ifn)": 0.42 * flat, "v(vdd)": 1.71 * flat,
+               "i(vrsref)": -bench.REPLICA_VOLTS / DEGENERATION_OHMS * flat}
     write(path, time, columns)
 
 
@@ -137,10 +141,58 @@ def test_op_figures_known_budget(tmp_path):
     assert figures["headroom_v_code7"] == pytest.approx(1.25 - 0.8, abs=1e-3)
     assert "headroom_v_code0" not in figures
     assert figures["headroom_v"] == pytest.approx(1.25 - 0.8, abs=1e-3)
-    assert figures["pair_vds_v"] == pytest.approx(0.6 - 0.01 - 0.3, abs=1e-3)
+    # least at the LO peak, where the tail has risen more than xn; 0.29 V at the crossing
+    assert figures["pair_vds_v"] == pytest.approx(0.29 - (0.6 - 0.2 / 0.45) * 0.45, abs=1e-3)
+    assert figures["pair_vds_crossing_v"] == pytest.approx(0.6 - 0.01 - 0.3, abs=1e-3)
     assert figures["gate_max_v"] == pytest.approx(1.85, abs=1e-4)
     assert figures["pmos_v"] == pytest.approx(1.71 - 1.3, abs=1e-9)
     assert figures["if_dc_v"] == pytest.approx(0.42, abs=1e-9)
+
+
+@pytest.mark.parametrize("unequal, low", [(0.2e-3, 1.5), (-0.2e-3, 1.3)])
+def test_op_quad_current_takes_the_lower_side(tmp_path, unequal, low):
+    for code in (3, 0, 7):
+        op_file(tmp_path / f"op_code{code}.txt", code, 1.5e-3, unequal)
+    assert bench.op_figures(tmp_path)["quad_ma"] == pytest.approx(low, rel=1e-6)
+
+
+def test_op_figures_need_the_replica(tmp_path):
+    for code in (3, 0, 7):
+        op_file(tmp_path / f"op_code{code}.txt", code, 1.5e-3)
+    text = (tmp_path / "op_code3.txt").read_text().replace("i(vrsref)", "i(vother)")
+    (tmp_path / "op_code3.txt").write_text(text)
+    with pytest.raises(WaveformError, match="vrsref"):
+        bench.op_figures(tmp_path)
+
+
+def quad_file(path, dip_side):
+    time = grid()
+    phase = 2 * np.pi * 2 * tone.LO_HZ * time
+    steady = np.full_like(time, 0.6e-3)
+    # one side dips to 0.1 mA for a quarter of each half LO period
+    dip = np.where(np.cos(phase) > np.cos(np.pi / 4), 0.1e-3, 0.6e-3)
+    sides = {"p": (dip / 2, dip / 2), "n": (steady / 2, steady / 2)} if dip_side == "p" else \
+        {"p": (steady / 2, steady / 2), "n": (dip / 2, dip / 2)}
+    columns = dict(zip(bench.QUAD_DEVICES, [*sides["p"], *sides["n"]]))
+    write(path, time, columns)
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_quad_gaps_known_share(tmp_path, side):
+    quad_file(tmp_path / "quad_gaps.txt", side)
+    figures = bench.quad_gap_figures(tmp_path)
+    assert figures["quad_min_ma"] == pytest.approx(0.1, rel=1e-6)
+    assert figures["quad_gap_pct"] == pytest.approx(25.0, abs=1.0)
+    other = "n" if side == "p" else "p"
+    assert figures[f"quad_gap_{other}_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_quad_gaps_need_every_device(tmp_path):
+    quad_file(tmp_path / "quad_gaps.txt", "p")
+    text = (tmp_path / "quad_gaps.txt").read_text().replace("xm6", "xm9")
+    (tmp_path / "quad_gaps.txt").write_text(text)
+    with pytest.raises(WaveformError):
+        bench.quad_gap_figures(tmp_path)
 
 
 def test_op_figures_need_code7(tmp_path):
