@@ -2,19 +2,49 @@
 .subckt bias vdd vss trim2 trim1 trim0 vg_rf nb_tail v_locm v_cmref nb_cm nb_sf
 
 * BETA MULTIPLIER
-* the RF pair's length at about its 17 uA/um, so the pair's gm follows 1/R_B
-xmn1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.25 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* The RF pair's length near its density, so the pair's gm follows 1/R_B. Both
+* NMOS sit under cascodes at the same Vds, near 0.3 V, so neither DIBL nor the
+* supply moves the current; uncascoded, it rose 6% from 1.71 to 1.89 V.
+xmn1 s1 n1 vss vss sky130_fd_pr__nfet_01v8 w=3.08 l=0.25 nf=1 ad=0.8932 as=0.8932 pd=6.74 ps=6.74
 * K = 4 in fingers of xmn1
-xmn2 pg n1 rb vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.25 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14
-* 4/2 fingers at 5 uA, the unit of every PMOS leg below. At L = 1 the mirror
-* ratios moved with temperature and added 0.5 dB to the gain's drift at ff.
-xmp1 n1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=2 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
-xmp2 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=2 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xmn2 s2 n1 rb vss sky130_fd_pr__nfet_01v8 w=12.32 l=0.25 nf=4 ad=1.7864 as=2.6796 pd=13.48 ps=20.22
+* cascodes in the same 1:4 ratio, so the drains of xmn1 and xmn2 sit equal
+xmnc1 n1 vnc s1 vss sky130_fd_pr__nfet_01v8 w=3.08 l=0.25 nf=1 ad=0.8932 as=0.8932 pd=6.74 ps=6.74
+xmnc2 pg vnc s2 vss sky130_fd_pr__nfet_01v8 w=12.32 l=0.25 nf=4 ad=1.7864 as=2.6796 pd=13.48 ps=20.22
+* 4/1 fingers at 2.5 uA, the unit of every PMOS leg below. The low density
+* keeps pg near 0.5 V at ss -40 C and 1.71 V, which the cascoded xmn2 side needs.
+xmp1 d1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=1 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64
+xmp2 d2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=1 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64
+* cascodes on vpc hold every PMOS unit at 0.15 to 0.25 V, so the mirror
+* ratios do not move with the supply or with the leg's drain voltage
+xmpc1 n1 vpc d1 vdd sky130_fd_pr__pfet_01v8 w=56 l=0.5 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64
+xmpc2 pg vpc d2 vdd sky130_fd_pr__pfet_01v8 w=56 l=0.5 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64
 
-* R_B, three R_L segments (about 2.2 kohm)
-xrb1 rb rb1 vss sky130_fd_pr__res_high_po w=1.41 l=2.0
-xrb2 rb1 rb2 vss sky130_fd_pr__res_high_po w=1.41 l=2.0
-xrb3 rb2 vss vss sky130_fd_pr__res_high_po w=1.41 l=2.0
+* R_B, five short segments of R_L's width (about 2.2 kohm). Half of each is
+* contact head, which has no temperature coefficient, so R_B rises about 1.2%
+* less than R_L from -40 to 85 C and the gain gains 0.1 dB hot, where the pair
+* and the load lose it.
+xrb1 rb rb1 vss sky130_fd_pr__res_high_po w=1.41 l=0.7
+xrb2 rb1 rb2 vss sky130_fd_pr__res_high_po w=1.41 l=0.7
+xrb3 rb2 rb3 vss sky130_fd_pr__res_high_po w=1.41 l=0.7
+xrb4 rb3 rb4 vss sky130_fd_pr__res_high_po w=1.41 l=0.7
+xrb5 rb4 vss vss sky130_fd_pr__res_high_po w=1.41 l=0.7
+
+* CASCODE BIAS
+* 10 uA from the multiplier. vnc is a diode near xmnc1's density over a drop of
+* about 0.25 V that grows with I_B R, as the multiplier's saturation voltage does.
+xmpn vnc pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* Keeps vnc up while the multiplier is off. Fed from the multiplier alone, vnc
+* fell with it, the cascodes starved xmn1 and held n1 near vdd, and the
+* detector released the start-up with no current flowing.
+xmka vnc vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmvn vnc vnc rv vss sky130_fd_pr__nfet_01v8 w=0.686 l=0.25 nf=1 ad=0.19894 as=0.19894 pd=1.952 ps=1.952
+xrv rv vss vss sky130_fd_pr__res_high_po w=0.35 l=25
+* a copy of the vnc column sinks 10 uA from the PMOS diode that sets vpc
+xmvs vpc vnc rv2 vss sky130_fd_pr__nfet_01v8 w=0.686 l=0.25 nf=1 ad=0.19894 as=0.19894 pd=1.952 ps=1.952
+xrv2 rv2 vss vss sky130_fd_pr__res_high_po w=0.35 l=25
+* one unit at four times the unit current
+xmvp vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * START-UP
 * weak pull-up, about 1 uA
@@ -27,16 +57,21 @@ xmss pg su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.5
 
 * TAIL REFERENCE AND TRIM
 * base leg 0.7 I_nom, 70 uA
-xmpt nb_tail pg vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=2 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64
+xmpt dt pg vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=1 nf=28 ad=16.24 as=17.4 pd=120.12 ps=128.7
+xmct nb_tail vpc dt vdd sky130_fd_pr__pfet_01v8 w=112 l=0.5 nf=28 ad=16.24 as=17.4 pd=120.12 ps=128.7
 * legs 0.1, 0.2 and 0.4 I_nom
-xmpt0 leg0 pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xmpt1 leg1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xmpt2 leg2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-* The switches pass into nb_tail at 0.85 V with a 1.71 V gate, so at ss -40 C
-* they sit near threshold. They are sized at 1 uA/um (tt) to pass the full leg.
-xmsw0 leg0 trim0 nb_tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmsw1 leg1 trim1 nb_tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xmsw2 leg2 trim2 nb_tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xmpt0 dt0 pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmct0 leg0 vpc dt0 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmpt1 dt1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmct1 leg1 vpc dt1 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmpt2 dt2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+xmct2 leg2 vpc dt2 vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+* The switches pass into nb_tail at 0.9 V with a 1.71 V gate, so at ss -40 C
+* they sit near threshold. At 1 uA/um their drop pushed the leg cascodes out of
+* saturation and code 7 moved 2.6% over the supply; they now run at 0.33 uA/um.
+xmsw0 leg0 trim0 nb_tail vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xmsw1 leg1 trim1 nb_tail vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+xmsw2 leg2 trim2 nb_tail vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 * one finger of the tail M0, which carries 40 times its current
 xmt nd nb_tail vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * M0 sits near 0.3 V. This M1 finger at the pair's density holds xmt's drain
@@ -45,48 +80,40 @@ xmtc nb_tail vg_rf nd vss sky130_fd_pr__nfet_01v8 w=9 l=0.25 nf=2 ad=1.305 as=2.
 
 * NB_CM AND NB_SF
 * 20 uA into one finger of the CMFB tail
-xmpc nb_cm pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmpc dc pg vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmcc nb_cm vpc dc vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xmc nb_cm nb_cm vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 50 uA into one finger of the IF buffer sink
-xmps nb_sf pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+xmps ds pg vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+xmcs nb_sf vpc ds vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
 xmf nb_sf nb_sf vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* VG_RF REPLICA
+* VG_RF REPLICA AND V_CMREF
 * 55 uA, one M1 finger at the pair's density
-xmpr vg_rf pg vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=2 nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48
+xmpr dr pg vdd vdd sky130_fd_pr__pfet_01v8 w=88 l=1 nf=22 ad=12.76 as=13.92 pd=94.38 ps=102.96
+xmcr v_cmref vpc dr vdd sky130_fd_pr__pfet_01v8 w=88 l=0.5 nf=22 ad=12.76 as=13.92 pd=94.38 ps=102.96
+* v_cmref sits one R_L unit above vg_rf, near 1.20 V at tt. It holds over the
+* supply, where a tap of vdd moved the IF buffer's gain 0.2 dB, and rises about
+* 70 mV from -40 to 85 C, which gives the quad and the buffer room when hot.
+xrsh v_cmref vg_rf vss sky130_fd_pr__res_high_po w=1.41 l=2.0
 xm1r vg_rf vg_rf tr vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* Tail stand-in, carrying both replica columns. It is set about 35 mV above
-* the target because the diode replica's Vds is 0.6 V above M1's (DIBL).
-xrt tr vss vss sky130_fd_pr__res_high_po w=1.41 l=10.91
+* Tail stand-in, carrying both replica columns. The tail runs near 0.20 V cold
+* and 0.27 V hot, which leaves the pair its room at 85 C.
+xrt tr vss vss sky130_fd_pr__res_high_po w=1.41 l=12
 
 * V_LOCM REPLICA
-* 65 uA, one quad finger at half the quad current
-xmpq v_locm pg vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=2 nf=13 ad=8.12 as=8.12 pd=60.06 ps=60.06
-xmqr v_locm v_locm xr vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* About 30 uA, half a quad finger at half the quad current. v_locm leaves too
+* little room at 1.71 V for a cascode, so this leg is long instead.
+xmpq v_locm pg vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2 nf=30 ad=17.4 as=18.56 pd=128.7 ps=137.28
+xmqr v_locm v_locm xr vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * M1's Vds stand-in, about 0.27 V
-xrx xr tr vss sky130_fd_pr__res_high_po w=1.41 l=17.5
+xrx xr tr vss sky130_fd_pr__res_high_po w=1.41 l=37.1
 * The drops above grow with I_B R (0.75 to 1.2 times over temperature), which
-* put v_locm near 1.57 V at ff 85 C. This wide diode takes over from xrx when
-* xr nears 0.56 V, so v_locm stays under 1.45 V at 1.89 V; it is off when cold.
-xmcx xr xr vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
-
-* V_CMREF
-* 10 of 14 equal segments, 1.286 V at 1.8 V and about 5.5 uA. Below 1.3 V, so
-* the PMOS keeps its 0.35 V at tt once the CMFB holds op on target.
-xrc1 vdd c1 vss sky130_fd_pr__res_high_po w=0.35 l=26
-xrc2 c1 c2 vss sky130_fd_pr__res_high_po w=0.35 l=26
-xrc3 c2 c3 vss sky130_fd_pr__res_high_po w=0.35 l=26
-xrc4 c3 v_cmref vss sky130_fd_pr__res_high_po w=0.35 l=26
-xrc5 v_cmref c4 vss sky130_fd_pr__res_high_po w=0.35 l=26
-xrc6 c4 c5 vss sky130_fd_pr__res_high_po w=0.35 l=26
-xrc7 c5 c6 vss sky130_fd_pr__res_high_po w=0.35 l=26
-xrc8 c6 c7 vss sky130_fd_pr__res_high_po w=0.35 l=26
-xrc9 c7 c8 vss sky130_fd_pr__res_high_po w=0.35 l=26
-xrc10 c8 c9 vss sky130_fd_pr__res_high_po w=0.35 l=26
-xrc11 c9 c10 vss sky130_fd_pr__res_high_po w=0.35 l=26
-xrc12 c10 c11 vss sky130_fd_pr__res_high_po w=0.35 l=26
-xrc13 c11 c12 vss sky130_fd_pr__res_high_po w=0.35 l=26
-xrc14 c12 vss vss sky130_fd_pr__res_high_po w=0.35 l=26
+* puts v_locm near 1.52 V at ss 85 C. This diode takes part of xrx's current
+* once xr nears 0.56 V, so the LO gate peak stays under 1.95 V there. It is kept
+* weak because a stronger one also held v_locm down at ff 85 C, where the pair
+* needs the room.
+xmcx xr xr vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * DECOUPLING
 xcc v_cmref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -2,10 +2,10 @@
 .subckt ifbuf vdd vss in out nb_sf
 
 * FOLLOWER
-* 80/0.18 in 16 fingers: gm near 14 mS at 1 mA, gain about 0.8 into 1 kohm and
-* 200 fF. At 0.18 um the threshold is lower than at 0.15 um, which keeps out
-* near 0.39 V at ss_cold.
-xm1 vdd in out vss sky130_fd_pr__nfet_01v8 w=80 l=0.18 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+* 120/0.18 in 24 fingers: gain about 0.78 into 1 kohm and 200 fF. At 0.18 um
+* the threshold is lower than at 0.15 um, and the width lowers the Vgs further,
+* which keeps out above 0.3 V at ss_cold with op near 1.1 V.
+xm1 vdd in out vss sky130_fd_pr__nfet_01v8 w=120 l=0.18 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
 
 * SINK
 * twelve 50 uA fingers, 0.6 mA beside the 0.4 to 0.5 mA of the 1 kohm load

@@ -10,7 +10,7 @@ from gaymix.trim import bisect_code
 from gaymix.waveform import read_table
 
 # Gain at tt, 1.8 V, 27 C and code 3 on the schematic netlist, from the mixer bench (`make`)
-NOMINAL_GAIN_DB = 9.599
+NOMINAL_GAIN_DB = 9.728
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
 SAVED = ["v(portp)", "v(portn)", "v(ifp)", "v(ifn)"]
