@@ -220,14 +220,19 @@ proc top_of {inst} {
 proc mid {t} {return [expr {([lindex $t 0] + [lindex $t 1]) / 2.0}]}
 
 # ROUTING
-# horizontal m4 bus
+# A net may take a second track in a channel, keyed NET.PART; that track has
+# its own span, and its length counts to the net.
 set length {}
 set spans {}
-proc addlen {net value} {
+proc net_of {key} {return [lindex [split $key .] 0]}
+proc addlen {key value} {
     global length
+    set net [net_of $key]
     if {![dict exists $length $net]} {dict set length $net 0.0}
     dict set length $net [expr {[dict get $length $net] + $value}]
 }
+
+# horizontal m4 bus
 proc bus {net y0 y1 x0 x1} {
     global length
     paintbox m4 $x0 $y0 $x1 $y1
@@ -252,7 +257,7 @@ proc drop {net x w t b} {
 proc buses {ch} {
     global spans
     dict for {net track} $ch {
-        if {![dict exists $spans $net] || $net in {rfp rfn lop lon}} continue
+        if {![dict exists $spans $net] || [net_of $net] in {rfp rfn lop lon}} continue
         set xs [lsort -real [dict get $spans $net]]
         bus $net {*}$track [lindex $xs 0] [lindex $xs end]
     }
@@ -273,7 +278,7 @@ proc pair_buses {a b ch ends} {
         bus $net $y0 $y1 $x0 $x1
         dict set spans $net [list $x0 $x1]
     }
-    set extra [expr {[dict get $length $a] - [dict get $length $b]}]
+    set extra [expr {[dict get $length [net_of $a]] - [dict get $length [net_of $b]]}]
     set net [expr {$extra > 0 ? $b : $a}]
     set end [expr {$extra > 0 ? $eb : $ea}]
     set extra [expr {abs($extra)}]
@@ -296,6 +301,31 @@ proc edge_pin {net ch side} {
     set x [expr {$side < 0 ? [lindex $xs 0] : [lindex $xs end]}]
     bus $net $y0 $y1 $x [expr {$side * $xedge}]
     label_pin $net m4 [expr {$side * $xedge - ($side > 0)}] $y0 [expr {$side * $xedge + ($side < 0)}] $y1
+}
+
+# Vertical m3 at x from y0 up through the tracks of a channel, with a via to
+# each. Joins the two tracks of a net beyond every drop of the channel.
+proc riser {x keys ch y0} {
+    global spans
+    foreach key $keys {
+        lassign [dict get $ch $key] ty0 ty1
+        dict lappend spans $key [expr {$x - 0.25}] [expr {$x + 0.25}]
+        paintbox via3 [expr {$x - 0.2}] [expr {$ty0 + 0.05}] [expr {$x + 0.2}] [expr {$ty1 - 0.05}]
+        set y0 [expr {min($y0, $ty0)}]
+    }
+    addlen [lindex $keys 0] [expr {$ty1 - $y0}]
+    paintbox m3 [expr {$x - 0.25}] $y0 [expr {$x + 0.25}] $ty1
+}
+
+# x beyond every drop in a channel so far
+proc beyond {ch} {
+    global spans
+    set far 0
+    foreach key [dict keys $ch] {
+        if {![dict exists $spans $key]} continue
+        foreach x [dict get $spans $key] {set far [expr {max($far, abs($x))}]}
+    }
+    return [expr {$far + 0.8}]
 }
 
 # m2 bridge between two terminals on one row
@@ -391,10 +421,10 @@ proc jumper {x w a b} {
 # R_L, load PMOS, R_S, CMFB amplifier; m4 channels between them
 set y 3.0
 set top [row $y {rt r_rt}]
-set ch1 [channel $top {rfp rfn nb_tail} y]
+set ch1 [channel $top {rfp rfn rfp.gate rfn.gate} y]
 set top [row $y {t0 u_tail t1 u_tail}]
 set top [row $top {d0 u_rf_dummy a0 u_rf b0 u_rf b1 u_rf a1 u_rf d1 u_rf_dummy}]
-set ch2 [channel $top {xp xn} y]
+set ch2 [channel $top {xp xn xp.quad xn.quad} y]
 set yq $y
 set top [row $y {q00 u_quad q01 u_quad q02 u_quad q03 u_quad}]
 set top [row $top {q10 u_quad q11 u_quad q12 u_quad q13 u_quad}]
@@ -405,13 +435,13 @@ place lo1 r_rlo [expr {$quad_half + 0.5}] [expr {$yq + ($top - $yq - $hlo) / 2.0
 lassign [size r_rinj] wri hri
 place inj r_rinj [expr {-$quad_half - 1.0 - $wlo - $wri}] $yq
 set top [expr {max($top, $yq + $hri)}]
-set ch3 [channel $top {lop lon v_locm op on} y]
+set ch3 [channel $top {lop lon v_locm op on op.load on.load} y]
 set top [row $y {rl r_rl}]
 set top [row $top {p00 u_pload p01 u_pload}]
 set top [row $top {p10 u_pload p11 u_pload}]
 set ch4 [channel $top {source_p source_n} y]
 set top [row $y {rs r_rs}]
-set ch5 [channel $top {vdd cm_s tail_o pgate mirror cm_sense v_cmref nb_cm} y]
+set ch5 [channel $top {cm_s tail_o pgate mirror cm_sense v_cmref nb_cm} y]
 set top [row $y {m13 u_ota_bias m9a u_ota_in m10a u_ota_in m10b u_ota_in m9b u_ota_in m14 u_ota_bias}]
 set top [row $top {m11a u_ota_mir m12a u_ota_mir m12b u_ota_mir m11b u_ota_mir}]
 set ytop [expr {$top + 2.0}]
@@ -436,8 +466,10 @@ proc vss_line {t side} {global xss rail; to_rail $t [expr {$side * $xss}] $rail}
 proc vdd_line {t side} {global xdd rail; to_rail $t [expr {$side * $xdd}] $rail}
 
 # RF INPUT AND TERMINATION
-# Legs alternate rfp and rfn; each net has a drop to its gate units at
-# mirrored places, so both routes are mirror images of one length.
+# Legs alternate rfp and rfn on the lower tracks and the gate units take the
+# upper ones, so that no drop from above meets a leg's drop from below at any
+# width of the pair. The pins join the two beyond the drops, and the shorter
+# route is lengthened to even the pair.
 set legs [expr {2 * [dict get $res rt legs]}]
 set w_rf 1.0
 for {set i 1} {$i <= $legs} {incr i} {
@@ -447,16 +479,12 @@ for {set i 1} {$i <= $legs} {incr i} {
 }
 bridge [pin_of rt bot1] [pin_of rt bot$legs]
 foreach {inst net f} {a0 rfp -0.9 a1 rfp 0.9 b0 rfn -0.9 b1 rfn 0.9} {
-    drop $net [slot $inst $f] 0.5 [pin_of $inst g] [dict get $ch1 $net]
+    drop $net.gate [slot $inst $f] 0.5 [pin_of $inst g] [dict get $ch1 $net.gate]
 }
-set xpin [expr {[lindex [pin_of rt top1] 1] / 2.0 + [lindex [pin_of rt top2] 0] / 2.0}]
+set xpin [beyond $ch1]
 foreach {net side} {rfp -1 rfn 1} {
-    lassign [dict get $ch1 $net] y0 y1
-    set x [expr {$side * abs($xpin)}]
-    dict lappend spans $net $x
-    addlen $net $y1
-    paintbox m3 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] $y1
-    paintbox via3 [expr {$x - 0.2}] [expr {$y0 + 0.05}] [expr {$x + 0.2}] [expr {$y1 - 0.05}]
+    set x [expr {$side * $xpin}]
+    riser $x [list $net $net.gate] $ch1 0
     label_pin $net m3 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 1.0
 }
 
@@ -474,13 +502,16 @@ paintbox m4 [expr {$xv - 0.6}] [expr {$yv - 0.6}] [expr {$cx0 + 1.0}] [expr {$yv
 label_pin vg_rf m4 [expr {$xss + 1.0}] [expr {$yv - 0.6}] [expr {$xss + 2.0}] [expr {$yv + 0.6}]
 
 # TAIL
+# The gate line runs west to its pin on m2, since a drop from it could meet
+# the RF gate drops that cross the tail. The abutted tie lines go to the rail
+# on the east only, which leaves the gate line room to pass the rails.
 bridge [pin_of t0 g] [pin_of t1 g]
-drop nb_tail [slot t0 -0.95] 0.5 [pin_of t0 g] [dict get $ch1 nb_tail]
-edge_pin nb_tail $ch1 -1
-foreach {inst side} {t0 -1 t1 1} {
-    vss_line [pin_of $inst s] $side
-    vss_line [pin_of $inst tie] $side
-}
+lassign [pin_of t0 g] x0 x1 y0 y1
+paintbox m2 [expr {-$xedge}] $y0 $x0 $y1
+label_pin nb_tail m2 [expr {-$xedge}] $y0 [expr {1 - $xedge}] $y1
+vss_line [pin_of t0 s] -1
+vss_line [pin_of t1 s] 1
+vss_line [pin_of t1 tie] 1
 bridge [pin_of a0 s] [pin_of a1 s]
 foreach {inst f tail} {a0 0.82 t0 b0 0.82 t0 b1 -0.82 t1 a1 -0.82 t1} {
     jumper [slot $inst $f] 1.0 [pin_of $tail d] [pin_of $inst s]
@@ -496,6 +527,7 @@ foreach {inst net} {a0 xp b0 xn b1 xn a1 xp} {
         drop $net [slot $inst $f] 1.0 [pin_of $inst d] [dict get $ch2 $net]
     }
 }
+pair_buses rfp.gate rfn.gate $ch1 {0 0}
 pair_buses rfp rfn $ch1 {0 0}
 buses $ch1
 
@@ -531,7 +563,7 @@ foreach {inst f} {q11 0 q01 0.385 q12 0 q02 -0.385} {
 }
 foreach {inst f} {q10 0.77 q01 0.77 q13 -0.77 q02 -0.77} {
     lassign [dict get $quad $inst] drain gate source
-    drop $source [slot $inst $f] 0.5 [pin_of $inst s] [dict get $ch2 $source]
+    drop $source.quad [slot $inst $f] 0.5 [pin_of $inst s] [dict get $ch2 $source.quad]
 }
 
 # LO gate resistors, mirrored on either side of the quad
@@ -547,19 +579,28 @@ vdd_line [pin_of inj top1] -1
 bridge [pin_of inj top1] [pin_of inj top2]
 foreach {i net} {1 xp 2 xn} {
     set t [pin_of inj bot$i]
-    drop $net [mid $t] 0.5 $t [dict get $ch2 $net]
+    drop $net.quad [mid $t] 0.5 $t [dict get $ch2 $net.quad]
 }
+# As at the RF input, the drains take the lower tracks and the quad and R_inj
+# the upper ones, joined beyond the drops.
+set x [expr {-[beyond $ch2]}]
+riser $x {xp xp.quad} $ch2 [lindex [dict get $ch2 xp] 0]
+riser [expr {$x - 0.8}] {xn xn.quad} $ch2 [lindex [dict get $ch2 xn] 0]
 buses $ch2
 
 # LOAD RESISTORS
-# legs interleaved op on on op
-foreach {i net} {1 op 2 on 3 on 4 op} {
+# Legs interleaved op on on op, repeated. R_L and the load PMOS take op and on
+# from their own tracks over the quad's, since the quad's drops to on cross
+# the op track. The PMOS drains join the two pairs.
+set legs [expr {2 * [dict get $res rl legs]}]
+for {set i 1} {$i <= $legs} {incr i} {
+    set net [expr {$i % 4 < 2 ? "op.load" : "on.load"}]
     set t [pin_of rl bot$i]
     drop $net [mid $t] 0.5 $t [dict get $ch3 $net]
 }
-bridge [pin_of rl top1] [pin_of rl top4]
-set t [pin_of rl top1]
-drop cm_s [expr {[lindex $t 0] + 0.25}] 0.5 $t [dict get $ch5 cm_s]
+bridge [pin_of rl top1] [pin_of rl top$legs]
+# cm_s rises between the pgate drop on the axis and the degeneration drops
+drop cm_s -1.3 0.5 [pin_of rl top1] [dict get $ch5 cm_s]
 
 # LOAD PMOS
 # two by two, M7 M8 over M8 M7
@@ -575,7 +616,11 @@ foreach {inst side} {p00 1 p01 -1 p10 1 p11 -1} {
     set r [string index $inst 1]
     set fd [expr {$r ? {-0.6 -0.2} : {-0.8 -0.4}}]
     set fs [expr {$r ? {0.1 0.5} : {0.25 0.65}}]
-    foreach f $fd {drop $drain [slot $inst [expr {$side * $f}]] 1.0 [pin_of $inst d] [dict get $ch3 $drain]}
+    foreach f $fd {
+        set x [slot $inst [expr {$side * $f}]]
+        drop $drain $x 1.0 [pin_of $inst d] [dict get $ch3 $drain]
+        drop $drain.load $x 1.0 [pin_of $inst d] [dict get $ch3 $drain.load]
+    }
     foreach f $fs {drop $source [slot $inst [expr {$side * $f}]] 1.0 [pin_of $inst s] [dict get $ch4 $source]}
 }
 
@@ -619,8 +664,10 @@ vdd_line [pin_of m11a s] -1
 vdd_line [pin_of m11b s] 1
 vdd_line [pin_of m11a tie] -1
 vdd_line [pin_of m11b tie] 1
-foreach {inst side} {m11a -1 m11b 1} {
-    drop mirror [slot $inst 0] 0.5 [pin_of $inst d] [dict get $ch5 mirror]
+# Each M11 joins drain to gate in place, so that no drop from the mirror row
+# crosses the input row beside one of its drops.
+foreach inst {m11a m11b} {
+    jumper [slot $inst 0] 0.5 [pin_of $inst d] [pin_of $inst g]
 }
 set t [pin_of m12b d]
 drop pgate [expr {[lindex $t 0] + 0.25}] 0.5 $t [dict get $ch5 pgate]
