@@ -43,9 +43,10 @@ clp ifp 0 200f
 rln ifn 0 1k
 cln ifn 0 200f
 
-* Settling: four IF periods, within 0.001 dB of the gain at 50 ns; two more IF
+* Settling: six IF periods, for the common-mode loop's 7 ns time constant with
+* the drawn core, within 0.01 dB of the gain at 45 ns at ss_hot; two more IF
 * periods are kept for the DFT.
-.param tsettle=15.1515n tstop={tsettle+2*3.78788n}
+.param tsettle=22.7273n tstop={tsettle+2*3.78788n}
 .param tstep_max=2p
 .tran 1p {tstop} 0 {tstep_max}
 .save v(portp) v(portn) v(ifp) v(ifn) i(vdd)
@@ -70,7 +71,7 @@ run
 wrdata mixer_if528.txt v(portp) v(portn) v(ifp) v(ifn)
 alterparam frf=3.630g
 reset
-tran 1p 30.303n 0 2p
+tran 1p 37.879n 0 2p
 wrdata mixer_if66.txt v(portp) v(portn) v(ifp) v(ifn)
 .endc
 .end

@@ -42,6 +42,9 @@ clp ifp 0 200f
 rln ifn 0 1k
 cln ifn 0 200f
 
+* Probes name the drawn core's flat nets (xpair_tail for xpair.tail), since
+* every row of this bench runs on its extraction.
+
 * DEGENERATION REPLICA
 * The quad current a side is taken from the drop across the load PMOS
 * degeneration, since device currents cannot be probed on an extracted core.
@@ -57,21 +60,21 @@ xrsref3 rsref 0 0 sky130_fd_pr__res_high_po w=5.73 l=1.36
 .param tsettle=41.667n tstop={tsettle+4*3.78788n}
 .param tstep_max=2p
 .tran 1p {tstop} 0 {tstep_max}
-.save v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair.tail) v(xdut.xcore.xload.source_p) v(xdut.xcore.xload.source_n) v(ifp) v(ifn) v(vdd) i(vrsref)
+.save v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair_tail) v(xdut.xcore.xload_source_p) v(xdut.xcore.xload_source_n) v(ifp) v(ifn) v(vdd) i(vrsref)
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 run
-wrdata op_code3.txt v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair.tail) v(xdut.xcore.xload.source_p) v(xdut.xcore.xload.source_n) v(ifp) v(ifn) v(vdd) i(vrsref)
+wrdata op_code3.txt v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair_tail) v(xdut.xcore.xload_source_p) v(xdut.xcore.xload_source_n) v(ifp) v(ifn) v(vdd) i(vrsref)
 alterparam code=0
 reset
 run
-wrdata op_code0.txt v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair.tail) v(xdut.xcore.xload.source_p) v(xdut.xcore.xload.source_n) v(ifp) v(ifn) v(vdd) i(vrsref)
+wrdata op_code0.txt v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair_tail) v(xdut.xcore.xload_source_p) v(xdut.xcore.xload_source_n) v(ifp) v(ifn) v(vdd) i(vrsref)
 alterparam code=7
 reset
 run
-wrdata op_code7.txt v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair.tail) v(xdut.xcore.xload.source_p) v(xdut.xcore.xload.source_n) v(ifp) v(ifn) v(vdd) i(vrsref)
+wrdata op_code7.txt v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair_tail) v(xdut.xcore.xload_source_p) v(xdut.xcore.xload_source_n) v(ifp) v(ifn) v(vdd) i(vrsref)
 .endc
 .end

@@ -91,3 +91,70 @@ With the stronger CMFB amplifier op sat on v_cmref at code 3 instead of about
 10 mV below it, and the PMOS Vsd at tt fell to 0.340 V against 0.35 V in the op
 bench. v_cmref is now 10 of 14 segments (0.714 vdd) instead of 13 of 18, which
 gives 0.353 V for the PMOS and 0.272 V for the quad at tt.
+
+Output pole inside the IF band
+------------------------------
+
+The drift bench (``make drift``, schematic) put the core's output pole at 376 MHz
+at tt and 299 MHz at ss_hot, with 0.9 to 1.9 dB of loss at 264 MHz against
+66 MHz and 4.1 dB at 528 MHz. About 480 fF of the 650 fF on each output came
+from the 1440 um load PMOS. R_L is now half an R_B unit a side (two units in
+parallel) and the PMOS 960/0.5 um, which puts the pole at 794 MHz at ss_hot and
+above 1 GHz at tt (drift bench), for 0.6 dB less gain headroom and 3.9 dB less
+gain.
+
+CMFB amplifier at its limit with the narrower load PMOS
+-------------------------------------------------------
+
+With the 960 um PMOS the 8/1 amplifier inputs left pgate 39 mV above the
+amplifier's tail at ss_cold code 7, and op sat 59 mV below v_cmref there
+(``signoff sim signoff/gaymix.toml cm_step --corner ss_cold``). Inputs of W/L = 2
+drop the tail node further: 2/1 gave 172 mV of margin and a 32 mV error at code
+7. The inputs are 4/2 um in two fingers, so that they can be drawn in common
+centroid, with a 16/1 mirror and a 0.5 pF Miller capacitor (72 degrees at
+ff_cold). op still sits 31 to 37 mV low at code 7, which stays on the open list.
+
+Gain followed vdd through the common-mode reference
+---------------------------------------------------
+
+With the cascoded bias the currents held within 0.5% over the supply, but the
+gain still rose 0.3 to 0.6 dB from 1.71 to 1.89 V (drift bench). Scratch runs
+with v_cmref forced to 1.2 V at ff_hot cut that to 0.28 dB: op followed the
+10/14 tap of vdd, and the IF buffer's gain moved 0.24 dB and the core's
+0.25 dB with it. v_cmref now sits one R_L unit above vg_rf, which holds over
+the supply and rises about 70 mV from -40 to 85 C.
+
+Bias current over the supply
+----------------------------
+
+The beta multiplier's current rose 6% from 1.71 to 1.89 V. Cascodes on both
+multiplier branches and on every mirror leg hold it within 0.1% (the bias bench,
+``signoff sim signoff/gaymix.toml bias``). On the way, cascode bias fed only from
+the multiplier starved it, so the start-up detector released with 9 nA flowing;
+a weak always-on PMOS now holds vnc up. Cascode bias fed through a resistor from
+vdd made the current fall 5.5% over the supply, and the 1 uA/um trim switches
+pushed the leg cascodes out of saturation at ss_cold, so they are three times
+wider.
+
+The v_locm clamp held the pair's Vds down at ff 85 C
+----------------------------------------------------
+
+The clamp across the quad replica's Vds stand-in, 50 um wide, conducted at ff
+85 C as well as at ss 85 C, so the pair had 0.213 V of Vds against 0.220 V of
+2 Id/gm there and its gds doubled from cold to hot (drift bench). A 6 um clamp
+still keeps the LO gate peak at 1.93 V at ss_hot and lets v_locm rise 50 mV at
+ff_hot.
+
+Layout faults met while drawing the core
+----------------------------------------
+
+The first drawing put 400 fF on op and on, from m2 drain and source bands that
+crossed every finger of the other terminal, which cost 1.4 dB at tt. The bands
+now stop near the stripe ends (310 fF, then 247 fF with the 960 um PMOS). With
+two R_L legs a side, an R_L drop to the op track crossed a quad drop to the on
+track and shorted op to on, and the narrower amplifier units let the mirror
+drops cross the input row's tail drops (LVS, ``signoff run signoff/core.toml
+--only drc,lvs``). R_L and the PMOS now meet op and on on tracks of their own,
+and each mirror device joins its drain to its gate in place. Magic's generators
+need its default units, and via2 cuts on 0.36 um tie lines came out under the
+minimum size and were dropped from the GDS, which left the PMOS wells off vdd.

@@ -56,7 +56,7 @@ def mixer_figures(folder):
 
 
 OP_PROBES = ["v(lop)", "v(lon)", "v(xdut.op)", "v(xdut.on)", "v(xdut.xcore.xp)", "v(xdut.xcore.xn)",
-             "v(xdut.xcore.xpair.tail)", "v(xdut.xcore.xload.source_p)", "v(xdut.xcore.xload.source_n)",
+             "v(xdut.xcore.xpair_tail)", "v(xdut.xcore.xload_source_p)", "v(xdut.xcore.xload_source_n)",
              "v(ifp)", "v(ifn)", "v(vdd)", "i(vrsref)"]
 REPLICA_VOLTS = 0.1  # across the bench's copy of the degeneration legs
 QUAD_DEVICES = [f"@m.xdut.xcore.xquad.xm{index}.msky130_fd_pr__nfet_01v8[id]" for index in (3, 4, 5, 6)]
@@ -82,14 +82,14 @@ def op_figures(folder):
         if not replica_amps > 0:
             raise BenchError(f"the degeneration replica carries {replica_amps:g} A")
         ohms = REPLICA_VOLTS / replica_amps
-        sides = [mean(table["v(vdd)"] - table[f"v(xdut.xcore.xload.source_{side})"]) / ohms for side in "pn"]
+        sides = [mean(table["v(vdd)"] - table[f"v(xdut.xcore.xload_source_{side})"]) / ohms for side in "pn"]
         suffix = "" if code == 3 else f"_code{code}"
         figures[f"quad_ma{suffix}"] = 1e3 * min(sides)
         if code == 0:
             continue
 
         op, on = table["v(xdut.op)"], table["v(xdut.on)"]
-        xp, xn, tail = table["v(xdut.xcore.xp)"], table["v(xdut.xcore.xn)"], table["v(xdut.xcore.xpair.tail)"]
+        xp, xn, tail = table["v(xdut.xcore.xp)"], table["v(xdut.xcore.xn)"], table["v(xdut.xcore.xpair_tail)"]
         figures[f"headroom_v{suffix}"] = lowest(np.minimum(op, on) - np.maximum(xp, xn))
         figures[f"pair_vds_v{suffix}"] = lowest(np.minimum(xp, xn) - tail)
 

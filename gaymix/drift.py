@@ -18,7 +18,7 @@ HELD = [("pair_id", PAIR, "id"), ("pair_gm", PAIR, "gm"), ("pair_gds", PAIR, "gd
         ("tail_id", TAIL, "id"), ("tail_vds", TAIL, "vds"), ("pmos_gds", PMOS, "gds"), ("quad_gds", QUAD, "gds")]
 SAVED = ["v(portp)", "v(portn)", "v(xdut.op)", "v(xdut.on)", "v(ifp)", "v(ifn)"]
 HOLD_A = 0.42 / 250  # drives the 250 ohm gate resistors to the LO peak, as in the s11 bench
-BAND = ((tone.IF_LOW_HZ, "if66", 1, "30.303n"), (tone.IF_HZ, "if264", 2, None), (tone.IF_HIGH_HZ, "if528", 4, None))
+BAND = ((tone.IF_LOW_HZ, "if66", 1, "37.879n"), (tone.IF_HZ, "if264", 2, None), (tone.IF_HIGH_HZ, "if528", 4, None))
 
 
 def parse(log, names):

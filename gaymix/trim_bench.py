@@ -9,8 +9,8 @@ from gaymix.gain import conversion_gain_db
 from gaymix.trim import bisect_code
 from gaymix.waveform import read_table
 
-# Gain at tt, 1.8 V, 27 C and code 3 on the schematic netlist, from the mixer bench (`make`)
-NOMINAL_GAIN_DB = 9.728
+# Gain at tt, 1.8 V, 27 C and code 3 with the extracted core, from the mixer bench (`make`)
+NOMINAL_GAIN_DB = 8.860
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
 SAVED = ["v(portp)", "v(portn)", "v(ifp)", "v(ifn)"]

@@ -122,9 +122,9 @@ def op_file(path, code, quad_amps, unequal=0.0):
     xp = 0.6 + 0.2 * np.abs(lo) / 0.45
     flat = np.full_like(time, 1.0)
     columns = {"v(lop)": lop, "v(lon)": lon, "v(xdut.op)": 1.3 * flat, "v(xdut.on)": 1.25 * flat,
-               "v(xdut.xcore.xp)": xp, "v(xdut.xcore.xn)": xp - 0.01, "v(xdut.xcore.xpair.tail)": 0.3 + 0.6 * np.abs(lo),
-               "v(xdut.xcore.xload.source_p)": (1.71 - (quad_amps + unequal) * DEGENERATION_OHMS) * flat,
-               "v(xdut.xcore.xload.source_n)": (1.71 - quad_amps * DEGENERATION_OHMS) * flat,
+               "v(xdut.xcore.xp)": xp, "v(xdut.xcore.xn)": xp - 0.01, "v(xdut.xcore.xpair_tail)": 0.3 + 0.6 * np.abs(lo),
+               "v(xdut.xcore.xload_source_p)": (1.71 - (quad_amps + unequal) * DEGENERATION_OHMS) * flat,
+               "v(xdut.xcore.xload_source_n)": (1.71 - quad_amps * DEGENERATION_OHMS) * flat,
                "v(ifp)": 0.45 * flat, "v(ifn)": 0.42 * flat, "v(vdd)": 1.71 * flat,
                "i(vrsref)": -bench.REPLICA_VOLTS / DEGENERATION_OHMS * flat}
     write(path, time, columns)
