@@ -4,31 +4,38 @@
 * BETA MULTIPLIER
 * The RF pair's length near its density, so the pair's gm follows 1/R_B. Both
 * NMOS sit under cascodes at the same Vds, near 0.3 V, so neither DIBL nor the
-* supply moves the current; uncascoded, it rose 6% from 1.71 to 1.89 V.
-xmn1 s1 n1 vss vss sky130_fd_pr__nfet_01v8 w=3.08 l=0.25 nf=1 ad=0.8932 as=0.8932 pd=6.74 ps=6.74
+* supply moves the current; uncascoded, it rose 6% from 1.71 to 1.89 V. The
+* branches run 70 uA on two fingers of xmn1: at one finger and 35 uA their Vth
+* mismatch moved the gain 0.45 dB (1 sigma) before trim.
+xmn1 s1 n1 vss vss sky130_fd_pr__nfet_01v8 w=6.16 l=0.25 nf=2 ad=0.8932 as=1.7864 pd=6.74 ps=13.48
 * K = 4 in fingers of xmn1
-xmn2 s2 n1 rb vss sky130_fd_pr__nfet_01v8 w=12.32 l=0.25 nf=4 ad=1.7864 as=2.6796 pd=13.48 ps=20.22
+xmn2 s2 n1 rb vss sky130_fd_pr__nfet_01v8 w=24.64 l=0.25 nf=8 ad=3.5728 as=4.466 pd=26.96 ps=33.7
 * cascodes in the same 1:4 ratio, so the drains of xmn1 and xmn2 sit equal
-xmnc1 n1 vnc s1 vss sky130_fd_pr__nfet_01v8 w=3.08 l=0.25 nf=1 ad=0.8932 as=0.8932 pd=6.74 ps=6.74
-xmnc2 pg vnc s2 vss sky130_fd_pr__nfet_01v8 w=12.32 l=0.25 nf=4 ad=1.7864 as=2.6796 pd=13.48 ps=20.22
+xmnc1 n1 vnc s1 vss sky130_fd_pr__nfet_01v8 w=6.16 l=0.25 nf=2 ad=0.8932 as=1.7864 pd=6.74 ps=13.48
+xmnc2 pg vnc s2 vss sky130_fd_pr__nfet_01v8 w=24.64 l=0.25 nf=8 ad=3.5728 as=4.466 pd=26.96 ps=33.7
 * 4/1 fingers at 2.5 uA, the unit of every PMOS leg below. The low density
 * keeps pg near 0.5 V at ss -40 C and 1.71 V, which the cascoded xmn2 side needs.
-xmp1 d1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=1 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64
-xmp2 d2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=1 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64
+xmp1 d1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=1 nf=28 ad=16.24 as=17.4 pd=120.12 ps=128.7
+xmp2 d2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=1 nf=28 ad=16.24 as=17.4 pd=120.12 ps=128.7
 * cascodes on vpc hold every PMOS unit at 0.15 to 0.25 V, so the mirror
 * ratios do not move with the supply or with the leg's drain voltage
-xmpc1 n1 vpc d1 vdd sky130_fd_pr__pfet_01v8 w=56 l=0.5 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64
-xmpc2 pg vpc d2 vdd sky130_fd_pr__pfet_01v8 w=56 l=0.5 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64
+xmpc1 n1 vpc d1 vdd sky130_fd_pr__pfet_01v8 w=112 l=0.5 nf=28 ad=16.24 as=17.4 pd=120.12 ps=128.7
+xmpc2 pg vpc d2 vdd sky130_fd_pr__pfet_01v8 w=112 l=0.5 nf=28 ad=16.24 as=17.4 pd=120.12 ps=128.7
 
-* R_B, five short segments of R_L's width (about 2.2 kohm). Half of each is
-* contact head, which has no temperature coefficient, so R_B rises about 1.2%
-* less than R_L from -40 to 85 C and the gain gains 0.1 dB hot, where the pair
-* and the load lose it.
+* R_B, two strings of five short segments of R_L's width (about 1.1 kohm). Half
+* of each segment is contact head, which has no temperature coefficient, so R_B
+* rises about 1.2% less than R_L from -40 to 85 C and the gain gains 0.1 dB hot,
+* where the pair and the load lose it.
 xrb1 rb rb1 vss sky130_fd_pr__res_high_po w=1.41 l=0.7
 xrb2 rb1 rb2 vss sky130_fd_pr__res_high_po w=1.41 l=0.7
 xrb3 rb2 rb3 vss sky130_fd_pr__res_high_po w=1.41 l=0.7
 xrb4 rb3 rb4 vss sky130_fd_pr__res_high_po w=1.41 l=0.7
 xrb5 rb4 vss vss sky130_fd_pr__res_high_po w=1.41 l=0.7
+xrb6 rb rb5 vss sky130_fd_pr__res_high_po w=1.41 l=0.7
+xrb7 rb5 rb6 vss sky130_fd_pr__res_high_po w=1.41 l=0.7
+xrb8 rb6 rb7 vss sky130_fd_pr__res_high_po w=1.41 l=0.7
+xrb9 rb7 rb8 vss sky130_fd_pr__res_high_po w=1.41 l=0.7
+xrb10 rb8 vss vss sky130_fd_pr__res_high_po w=1.41 l=0.7
 
 * CASCODE BIAS
 * 10 uA from the multiplier. vnc is a diode near xmnc1's density over a drop of

@@ -2,10 +2,13 @@ Design review
 =============
 
 The plan was reviewed before any design work, and a second reading of the plan
-and the specification added three cases (R1 to R3 below). Each finding is kept here
-with its severity, the fix taken or the reason for none, and the run or test that
-covers it. Status is that of the run named, on the schematic netlist unless it
-says otherwise.
+and the specification added three cases (R1 to R3 below). The first circuit as
+built was then read again (F1 to F5), and the plan was revised for it (RV1). Each
+finding is kept here with its severity, the fix taken or the reason for none, and
+the run or test that covers it. Status is that of the run named. Sign-off figures
+come from ``signoff run signoff/gaymix.toml`` with the drawn core extracted
+(capacitance only), recorded in runs/signoff_extracted.md, unless the line names
+the schematic.
 
 .. list-table::
    :header-rows: 1
