@@ -10,7 +10,7 @@ from gaymix.trim import bisect_code
 from gaymix.waveform import read_table
 
 # Gain at tt, 1.8 V, 27 C and code 3 with the extracted core, from the mixer bench (`make`)
-NOMINAL_GAIN_DB = 8.860
+NOMINAL_GAIN_DB = 8.896
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
 SAVED = ["v(portp)", "v(portn)", "v(ifp)", "v(ifn)"]
