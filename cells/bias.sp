@@ -99,7 +99,7 @@ xmf nb_sf nb_sf vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=
 * 55 uA, one M1 finger at the pair's density
 xmpr dr pg vdd vdd sky130_fd_pr__pfet_01v8 w=88 l=1 nf=22 ad=12.76 as=13.92 pd=94.38 ps=102.96
 xmcr v_cmref vpc dr vdd sky130_fd_pr__pfet_01v8 w=88 l=0.5 nf=22 ad=12.76 as=13.92 pd=94.38 ps=102.96
-* v_cmref sits 1.5 R_L units above vg_rf, near 1.22 V at tt. It holds over the
+* v_cmref sits 1.5 R_L units above vg_rf, near 1.17 V at tt. It holds over the
 * supply, where a tap of vdd moved the IF buffer's gain 0.2 dB, and rises about
 * 70 mV from -40 to 85 C, which gives the quad and the buffer room when hot.
 xrsh v_cmref vg_rf vss sky130_fd_pr__res_high_po w=1.41 l=3.0
