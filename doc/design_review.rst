@@ -27,30 +27,30 @@ the schematic.
      - Not built: the model is on the pending list.
    * - DR2 gain-line-up
      - serious
-     - Z_out near 540 ohm at tt with R_L of one 740 ohm unit, IF buffer gain 0.8.
+     - Z_out near 345 ohm at tt with R_L of half an R_B unit (F4), IF buffer gain
+       near 0.78.
      - mixer bench gain_db at tt
-     - Met: 13.52 dB at tt code 3 (signoff run). The gain is 3.5 dB above the plan's
-       10 dB because the pair was widened to 180 um against the temperature drift,
-       and G_nom is taken from this run.
+     - Met: 8.90 dB at tt code 3 on the extracted core (signoff run), 9.73 dB on
+       the schematic core; G_nom is taken from the extracted run.
    * - DR3 lo-running-bias
      - serious
      - The pair sits on a tail M0 that the trimmed bias mirrors; the replicas only
        set vg_rf and v_locm. The node budget is checked with the LO running.
      - op bench at every corner (codes 3, 0 and 7), mixer bench idd at code 7
-     - Every operating row met at tt, with 7.96 mA at code 7 (signoff run).
-       Misses at the corners are pending: quad_headroom 0.200 V at ss_hot,
-       pair_headroom 0.242 V at ff_hot, tail_headroom 0.248 V at ff_cold and
-       pmos_headroom 0.329 V at ss_hot. At code 7 the bench prints the same lines
-       without rows, and at tt all but the PMOS (0.347 V) are met, which is pending
-       (signoff sim op).
+     - 7.99 mA at code 7 at tt (signoff run, extracted core). pair_headroom,
+       pmos_headroom, lo_gate_peak and the quad current rows are met at every
+       corner. Pending: quad_headroom 0.212 V at ss_hot, tail_headroom 0.193 V
+       and if_dc 0.292 V at the cold corners, and the code 7 budget
+       (op_budget_code7).
    * - DR4 quad-starvation
      - serious
      - Injection near 25% (2 kohm a side); quad current rows of our own at codes
        3 and 0 at every corner.
      - op bench rows quad_current and quad_current_code0; the -22 dBm transient
        against the model's P1dB waits for the model
-     - Met at every corner: 0.970 mA at code 3 and 0.565 mA at code 0, both at
-       ss_cold (signoff run).
+     - Met at every corner: 1.00 mA at code 3 against the 0.9 mA that the built gm
+       asks for, and 0.58 mA at code 0, both at ss_cold (signoff run, extracted
+       core). The quad current over the LO period is in F5.
    * - DR5 trim-range
      - serious
      - Tail current I_nom (0.7 + 0.1 code), code 3 nominal; the T-match maps 100 to
@@ -62,13 +62,13 @@ the schematic.
        1.71 V) after three recorded attempts, and the row is pending.
    * - DR6 output-swing
      - serious
-     - op near 1.29 V (v_cmref at 10/14 of vdd), LO near 0.42 V peak at the gates,
-       headroom measured with the -22 dBm IF swing.
+     - op near 1.17 V at tt (v_cmref 1.5 R_L units above vg_rf), LO near 0.42 V
+       peak at the gates, headroom measured with the -22 dBm IF swing.
      - op bench row quad_headroom at every corner; the -22 and -40 dBm transients
        against the model's P1dB wait for the model
-     - quad_headroom met at tt (0.272 V) and missed at ss_hot (0.200 V) and ss_cold
-       (0.231 V), pending. The gain at -22 dBm is 0.09 dB below that at -40 dBm at tt
-       (make compression).
+     - quad_headroom misses at ss_hot (0.212 V) and is pending; 0.235 V at tt
+       (signoff run, extracted core). The gain at -22 dBm against -40 dBm is in
+       runs/compression.txt (make compression).
    * - DR7 cmfb-break
      - serious
      - The loop is broken between cm_s and the OTA's sense gate, which are separate
@@ -76,18 +76,17 @@ the schematic.
      - stability bench at every corner; Tian's method at tt and ss_cold code 0
        (``make tian``); a 150 uA common-mode step into op and on at codes 0, 3
        and 7 at every corner (``make cm-step``), both recorded in runs/
-     - Met: 72.4 to 77.5 degrees over the corners (signoff run). Tian's method agrees
-       with the voltage injection within 0.12 degrees (make tian). The step settles
-       within 1 mV in 17 to 38 ns, and the largest swing past the held value was 0.4
-       mV after a 115 mV peak (ss_cold code 0, the cm-step deck with its waveform
-       written out). At code 7 op sits 18 to 37 mV below v_cmref, which is pending as
-       cmfb_range_code7.
+     - Met: 72.3 to 79.3 degrees over the corners (signoff run, extracted core).
+       Tian's method agrees with the voltage injection within 0.26 degrees (make
+       tian). The step settles within 1 mV in 15 to 38 ns (make cm-step). At code 7
+       op sits 41 mV below v_cmref at ss_hot and 1 to 10 mV elsewhere, which is
+       pending as cmfb_range_code7.
    * - DR8 startup-false-pass
      - serious
      - The bias current is judged against the design point from .op with .nodeset;
        the start-up device must end below 1% of the bias current.
      - startup bench; faults startup_gate and no_startup_device in the sign-off run
-     - Met: settle 0 to 0.137 us over the corners, and both faults fail the startup
+     - Met: settle 0 to 0.031 us over the corners, and both faults fail the startup
        row (signoff run, faults 2 of 2).
    * - DR9 nf-method
      - serious for the figure
@@ -96,32 +95,33 @@ the schematic.
        noise is left out and the figure says so.
      - tests/test_noise.py (equal shares give 3.01 dB, G_c off by 2 moves it over
        1 dB); noise bench at tt
-     - The unit tests pass. nf_dsb is 14.1 dB at tt (signoff run), above both the 12
-       dB stretch limit and the plan's hand estimate of about 13 dB, and is pending.
-       The noise was not broken down by block.
+     - The unit tests pass. nf_dsb is 14.6 dB at tt (signoff run, extracted core),
+       above the 12 dB stretch limit, and is pending. The RF pair's transistors give
+       62% of the IF noise and R_T 17% (make noise, schematic core).
    * - DR10 isolation-floor
      - minor
      - Isolation over mismatch samples, the worse RF source counted.
      - tests/test_bench.py (a known 3.696 GHz tone into a 50 ohm source within
        0.1 dB, both sources in both orders); isolation bench, 10 samples at tt
-     - The unit tests pass. 68.5 to 86.3 dB over the 10 samples (signoff run),
-       against a floor of 115.3 dB without mismatch (runs/isolation_floor.txt).
+     - The unit tests pass. 64.6 to 80.5 dB over the 10 samples (signoff run,
+       extracted core), against a floor of 115.3 dB without mismatch on the first
+       circuit (runs/isolation_floor.txt).
    * - DR11 ci-time
      - partly a fault
      - Start-up runs with the LO and RF idle; the trim search bisects; the settling
        and step come from the halving test.
      - CI's sign-off run, with the time of each ngspice run logged
-     - Met. On a clean clone, .ci/run took 159 s of wall time on 8 cores, of which
-       the sign-off run took 153 s. Its 181 ngspice runs took 1063 s in all, the
-       longest 42 s (the op bench at tt), as logged by make test.
+     - Met. With the extracted core the sign-off run took 22 minutes of wall time
+       on 8 cores (165 minutes of CPU), most of it the trim bench's 40 mismatch
+       searches; the clean-clone time is in the closing note of the landing.
    * - DR12 minor-figures
      - minor
      - 25 ohm per gate in the noise estimate; PMOS sources degenerated by 50 ohm;
        both matches block DC.
      - mixer bench at ff_hot (supply current); noise bench
-     - The noise bench runs at tt (14.1 dB). The supply current at ff_hot 1.89 V,
-       code 7, is 10.58 mA (mixer bench in the signoff run); the datasheet that
-       states it is pending.
+     - The noise bench runs at tt (14.6 dB). The supply current at ff_hot 1.89 V,
+       code 7, is 10.52 mA (mixer bench in the signoff run, extracted core); the
+       datasheet that states it is pending.
    * - R1 iip3-swing
      - serious
      - The model's cubic will be fitted at ifp and ifn with the real load and the
@@ -140,5 +140,70 @@ the schematic.
      - cm_s and the OTA's sense gate (cm_sense) are separate ports of load and
        core, joined in gaymix, so the stability bench probes the drawn loop.
      - stability bench; both pins are to be drawn with the core's layout
-     - The stability and Tian benches insert their probes between the two ports.
-       Drawing both pins waits for the core's layout (pending).
+     - The stability and Tian benches insert their probes between the two ports,
+       and both are separate labelled pins of the drawn core (LVS in
+       signoff/core.toml).
+   * - F1 pair-vds-hot
+     - serious
+     - The tail stand-in is shorter (tail near 0.20 V cold and 0.27 V hot) and
+       the v_locm clamp is weaker, so the pair keeps more Vds when hot. The bias
+       NMOS sits at the pair's current density and length under cascodes at the
+       pair's Vds, so the pair's gm follows it.
+     - op bench pair_headroom, least over the LO period; ``make drift`` and
+       ``make bias`` (recorded in runs/); gain_spread at every corner
+     - Met: the pair keeps 0.289 V at its least over the LO period (ff_cold),
+       and 0.064 V above 2 Id/gm at ff_hot in a held operating point. At ff and
+       1.71 V its gm falls 0.62 dB from -40 to 85 C, against 0.84 dB before (make
+       drift, schematic core). gain_spread is met at every corner and supply end,
+       -0.83 to +0.61 dB (signoff run).
+   * - F2 load-conductance
+     - serious
+     - R_L is half an R_B unit a side, so the PMOS and quad conductance is a
+       smaller share of Z_out. R_B is drawn in short segments, whose contact heads
+       lower its temperature coefficient below R_L's, which offsets the rest.
+     - ``make drift`` (Z_out beside the pair's gm); gain_spread at every corner
+     - Z_out at ff rises 0.7% from -40 to 85 C against R_L's 4% (make drift), so
+       the PMOS and quad still take about 0.3 dB hot; R_B's lower temperature
+       coefficient gives back about 0.1 dB. The rest is within the met
+       gain_spread row.
+   * - F3 bias-supply
+     - serious
+     - Cascoded beta multiplier and mirror legs; v_cmref sits one R_L unit above
+       vg_rf instead of on a tap of vdd. The multiplier runs on two fingers at
+       70 uA against its Vth mismatch.
+     - ``make bias`` (every bias current at both supply ends); ``make drift``;
+       gain_spread_mismatch at both temperature and supply ends
+     - Every bias current holds within 0.1% over the supply, the v_locm leg within
+       0.9% (make bias). The supply term of the gain is 0.03 to 0.19 dB against
+       0.46 to 0.78 dB before (make drift). gain_spread_mismatch misses at
+       +1.020 dB (tt, -40 C, 1.89 V) after three recorded attempts, and is pending.
+   * - F4 if-pole-in-band
+     - serious
+     - R_L halved and the load PMOS cut from 1440 to 960 um; no estimated wire
+       loads once drawn, the extraction's instead.
+     - if_flatness row (66 and 528 MHz IF against 264 MHz) on the extracted core
+       at every corner; ``make drift`` (pole and roll-off)
+     - Met: the pole is at 750 MHz or above on the schematic core (make drift),
+       and the worst IF flatness on the extracted core is 1.48 dB at ss_hot
+       against 1.5 dB (signoff run). The extraction adds about 250 fF a side.
+   * - F5 quad-current-gaps
+     - serious for the model
+     - The quad current rule follows the built gm (0.9 mA, twice the RF current
+       peak at -22 dBm at 25 mS). The gaps are measured and left to the model's
+       V_clip, which must come from a level sweep of the whole mixer.
+     - quad_current row; ``make quad-gaps`` (device currents over the LO period,
+       schematic, since an extracted core has no device names)
+     - The quad_current row is met (1.00 mA at ss_cold). One side still falls to
+       3.5 uA at ss_cold, below the RF current peak for 34% of the period, and
+       stays above 0.6 mA at ff_hot (make quad-gaps). The model's V_clip is
+       pending with the model.
+   * - RV1 plan-revision
+     - none, a change
+     - The architecture changed with F1 to F4: half the Z_out for a pole above
+       700 MHz, a 960 um PMOS, a CMFB amplifier of 4/2 inputs, a 16/1 mirror and
+       0.5 pF, a cascoded bias, v_cmref from vg_rf, R_B in short segments, and a
+       120 um IF follower. The nominal gain fell from 13.5 to 9.7 dB (schematic).
+     - the runs of F1 to F5; every row of the sign-off run on the extracted core
+     - The runs above. Extraction takes 0.83 dB of gain at tt (8.90 against 9.73 dB)
+       and moves the worst S11 from -15.5 to -14.0 dB (signoff run; the schematic
+       figures from runs/signoff_schematic.md).

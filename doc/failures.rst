@@ -158,3 +158,16 @@ drops cross the input row's tail drops (LVS, ``signoff run signoff/core.toml
 and each mirror device joins its drain to its gate in place. Magic's generators
 need its default units, and via2 cuts on 0.36 um tie lines came out under the
 minimum size and were dropped from the GDS, which left the PMOS wells off vdd.
+
+Mismatch spread after trim just over 1 dB
+-----------------------------------------
+
+On the extracted core the mismatch row read +1.063 dB at tt, -40 C and 1.89 V
+(3 sigma of 10 samples about their mean). Before trim the samples' gain spread
+0.45 dB (1 sigma), mostly from the Vth mismatch of the beta multiplier's
+one-finger NMOS against its 77 mV drop across R_B. The multiplier now runs two
+fingers at 70 uA, which took the untrimmed spread to 0.32 dB and the row to
++1.027 dB, and a steeper v_cmref brought it to +1.020 dB
+(runs/gain_spread_mismatch_attempt1 to 3). Of the 0.60 dB of 3 sigma, about
+0.39 dB is the trim step's residual, and the mean at -40 C is the typical
+part's own +0.43 dB of drift. The row is still open.
