@@ -57,9 +57,9 @@ the schematic.
        100 ohm.
      - ``make codes`` (recorded in runs/), trim bench at every corner and both
        supply ends
-     - Codes 0 to 7 span -1.57 to +1.20 dB about code 3 at tt and -1.54 to +0.90 dB
-       at ff_hot (make codes). The trim bench misses gain_spread at -1.30 dB (ff_hot
-       1.71 V) after three recorded attempts, and the row is pending.
+     - Codes 0 to 7 span -1.56 to +1.27 dB about code 3 at tt and -1.55 to +1.20 dB
+       at ff_hot (make codes, extracted core). gain_spread is met at every corner
+       and supply end (signoff run); the mismatch row is in F3.
    * - DR6 output-swing
      - serious
      - op near 1.17 V at tt (v_cmref 1.5 R_L units above vg_rf), LO near 0.42 V
@@ -204,6 +204,6 @@ the schematic.
        0.5 pF, a cascoded bias, v_cmref from vg_rf, R_B in short segments, and a
        120 um IF follower. The nominal gain fell from 13.5 to 9.7 dB (schematic).
      - the runs of F1 to F5; every row of the sign-off run on the extracted core
-     - The runs above. Extraction takes 0.83 dB of gain at tt (8.90 against 9.73 dB)
+     - The runs above. Extraction takes 0.86 dB of gain at tt (8.90 against 9.76 dB)
        and moves the worst S11 from -15.5 to -14.0 dB (signoff run; the schematic
-       figures from runs/signoff_schematic.md).
+       figures from runs/schematic.txt).

@@ -21,7 +21,7 @@ pfet_01v8, res_high_po and cap_mim_m3_1 are used.
                       | load      R_L to cm_s, PMOS sources, 5T CMFB            |       |
                       +---------------------------------------------------------+       |
                                                                                         v
- trim2..0 --> bias   beta multiplier on R_B (same unit as R_L),   ifbuf x 2 (source followers)
+ trim2..0 --> bias   cascoded beta multiplier on R_B (R_L's width), ifbuf x 2 (source followers)
                      start-up, trim legs, replicas                      | ifp, ifn
                      (vg_rf nb_tail v_locm v_cmref nb_cm nb_sf)         v  1 kohm || 200 fF
 ```
@@ -39,77 +39,108 @@ T-match and L-match are lumped bench fixtures with Q = 10 in benches/match/.
 | trim2, trim1, trim0 | gaymix | static trim code, tail current I_nom (0.7 + 0.1 code), code 3 nominal |
 | cm_s, cm_sense | core, load | CMFB sense node and OTA sense gate, joined in gaymix, apart in the stability bench |
 
+## Layout
+
+The core (gm_pair, quad and load) is drawn by layout/core.tcl, a Magic script
+that places the kit's device generators and routes by hand. `make layout` writes
+build/layout/core.gds. The RF pair is interdigitated ABBA with dummies, the quad
+is a common-centroid 2x2 of unit pairs, R_T, R_inj, R_L and R_S are interleaved
+arrays with dummy ends, and the load PMOS and CMFB inputs are common centroid. RF
+and LO routes are mirrored about the centre line at equal lengths (163.3 um for
+rfp and rfn, 90.3 um for lop and lon). The core is 101.1 x 164.7 um.
+
+![drawn core](doc/core_layout.png)
+
+signoff/core.toml checks DRC, LVS and extraction of the core alone, with the
+function bar on the extracted core and the planted layout fault. In
+signoff/gaymix.toml the core carries its layout key, so every row runs on the
+extracted core (capacitance only), while bias and ifbuf stay schematics. The
+extraction adds about 250 fF to each output and costs 0.86 dB of gain at tt,
+and moves the worst S11 from -15.5 to -14.0 dB.
+
 ## Results
 
-All figures come from the schematic netlists, with the wire loads estimated in the
-cells; nothing is extracted yet and the model is not built. The sign-off figures
-are from `signoff run signoff/gaymix.toml` (the run that `make test` makes), the
-others from the make targets named, whose records are in runs/. Rows marked
-pending are on the open list, signoff/pending.
+The sign-off figures are from `signoff run signoff/gaymix.toml` (the run that
+`make test` makes), recorded in runs/signoff_extracted.md. The schematic column
+is `signoff sim` of the same benches with `--schematic` and no mismatch samples,
+recorded in runs/schematic.txt. There the trim bench still trims to the extracted
+core's nominal, so its spread rows are not comparable, and the operating bench,
+which probes the drawn core's flat nets, is not run. Rows marked pending are on
+the open list,
+signoff/pending. signoff's own table words every status as "on the schematic";
+the core there is extracted, which its notes confirm (a `tool:` row in the open
+list).
 
-| Row | Limit | Worst, where | Typical (tt) | Run | Status |
+| Row | Limit | Schematic core, worst | Extracted core, worst, where | Extracted, tt | Status |
 |---|---|---|---|---|---|
-| function_tt, gain at code 3 | at least 6 dB | 13.52 dB | 13.52 dB | signoff run | met |
-| function, gain at code 7 | at least 6 dB | 13.19 dB, ff_hot | 14.72 dB | signoff run | met |
-| gain, trimmed, at 1.71 and 1.89 V | at least 6 dB | 12.22 dB, ff_hot 1.71 V | 13.18 / 13.82 dB | signoff run | met |
-| gain_spread, trimmed | ±1 dB | -1.30 dB, ff_hot 1.71 V; +1.03 dB, ff_cold 1.89 V | -0.35 / +0.30 dB | signoff run | pending, 3 attempts |
-| gain_spread_mismatch, 3 sigma of 10 samples | ±1 dB | +0.94 dB, -40 C | | signoff run | met |
-| gain_spread_untrimmed (printed) | none | -1.49 dB, ff_hot 1.71 V | -0.35 / +0.30 dB | signoff run | printed |
-| s11, 3.168 to 3.696 GHz | at most -9 dB | -15.33 dB, ff_cold | -16.20 dB | signoff run | met |
+| function_tt, gain at code 3 | at least 6 dB | 9.76 dB | 8.90 dB | 8.90 dB | met |
+| function, gain at code 7 | at least 6 dB | 9.50 dB, ff_hot | 8.68 dB, ff_hot | 10.16 dB | met |
+| gain, trimmed, at 1.71 and 1.89 V | at least 6 dB | 8.33 dB, ff_hot 1.71 V | 8.07 dB, ff_hot 1.71 V | 8.82 / 8.95 dB | met |
+| gain_spread, trimmed | ±1 dB | not comparable | -0.83 dB, ff_hot 1.71 V; +0.61 dB, ff_cold 1.89 V | -0.08 / +0.05 dB | met |
+| gain_spread_mismatch, 3 sigma of 10 samples | ±1 dB | not run | +1.020 dB, tt -40 C 1.89 V | | pending, 3 attempts |
+| gain_spread_untrimmed (printed) | none | not comparable | -1.26 dB, ff_hot 1.71 V | -0.08 / +0.05 dB | printed |
+| s11, 3.168 to 3.696 GHz | at most -9 dB | -15.53 dB, ff_cold | -13.98 dB, ff_cold | -14.56 dB | met |
 | p1db, model | at least -22 dBm | | | | pending, model not built |
 | iip3, model | at least -12 dBm | | | | pending, model not built |
 | model_agreement | at most 0.5 dB | | | | pending, model not built |
-| supply_current, code 7 | at most 12 mA | | 7.96 mA (10.58 mA at ff_hot, 1.89 V) | signoff run | met |
-| cmfb_stability, codes 0 and 7 | at least 45 deg | 72.4 deg, ff_cold | 75.7 deg | signoff run | met |
-| bias_startup, 1 and 100 us ramps | at most 5 us | 0.137 us, ff_cold | 0 us | signoff run | met |
-| nf_dsb (stretch) | at most 12 dB | | 14.13 dB | signoff run | missed, pending |
-| lo_rf_isolation (stretch), 10 samples | at least 40 dB | 68.5 dB | floor 115.3 dB | signoff run | met |
+| supply_current, code 7 | at most 12 mA | | | 7.99 mA (10.52 mA at ff_hot, 1.89 V) | met |
+| cmfb_stability, codes 0 and 7 | at least 45 deg | 72.0 deg, ff_cold | 72.3 deg, ff_cold | 76.0 deg | met |
+| bias_startup, 1 and 100 us ramps | at most 5 us | | 0.031 us, ss_cold | 0 us | met |
+| nf_dsb (stretch, estimate) | at most 12 dB | | | 14.56 dB | missed, pending |
+| lo_rf_isolation (stretch), 10 samples | at least 40 dB | | 64.6 dB | | met |
 
-Rows of the project's own, from the operating bench with the LO running (code 3,
--22 dBm RF) and the trim bench:
+Rows of the project's own, from the mixer, trim and operating benches (the
+operating bench at code 3 with the LO running and the RF at -22 dBm):
 
-| Row | Limit | Worst, where | Typical (tt) | Status |
-|---|---|---|---|---|
-| trim_target | ±0.05 dB | | -0.00005 dB | met |
-| quad_current, per side | at least 0.55 mA | 0.970 mA, ss_cold | 1.459 mA | met |
-| quad_current_code0 | at least 0.2 mA | 0.565 mA, ss_cold | 0.886 mA | met |
-| quad_headroom, least op - xp | at least 0.25 V | 0.200 V, ss_hot | 0.272 V | pending |
-| pair_headroom, xp - tail at the crossing | at least 0.25 V | 0.242 V, ff_hot | 0.291 V | pending |
-| tail_headroom | at least 0.25 V | 0.248 V, ff_cold | 0.287 V | pending |
-| lo_gate_peak | at most 1.95 V | 1.862 V, ss_hot | 1.808 V | met |
-| pmos_headroom | at least 0.35 V | 0.329 V, ss_hot | 0.353 V | pending |
-| if_dc | at least 0.3 V | 0.345 V, ss_cold | 0.424 V | met |
+| Row | Limit | Schematic core, worst | Extracted core, worst, where | Extracted, tt | Status |
+|---|---|---|---|---|---|
+| if_flatness, 66 and 528 MHz IF against 264 MHz | at most 1.5 dB | 1.04 dB, ss_hot | 1.48 dB, ss_hot | 1.08 dB | met |
+| trim_target | ±0.05 dB | | | -0.0002 dB | met |
+| quad_current, per side | at least 0.9 mA | not run | 1.00 mA, ss_cold | 1.48 mA | met |
+| quad_current_code0 | at least 0.2 mA | | 0.58 mA, ss_cold | | met |
+| quad_headroom, least op - xp | at least 0.25 V | not run | 0.212 V, ss_hot | 0.235 V | pending |
+| pair_headroom, least xp - tail | at least 0.25 V | not run | 0.289 V, ff_cold | 0.317 V | met |
+| tail_headroom | at least 0.25 V | not run | 0.193 V, ff_cold | 0.244 V | pending |
+| lo_gate_peak | at most 1.95 V | | 1.908 V, ss_hot | 1.798 V | met |
+| pmos_headroom | at least 0.35 V | | 0.390 V, ss_hot | 0.522 V | met |
+| if_dc | at least 0.3 V | not run | 0.292 V, ss_cold | 0.356 V | pending |
 
-The operating bench prints the same budget at code 7, with no rows. At tt every
-line is met there but the PMOS, at 0.347 V against 0.35 V (pending).
-
-Runs outside CI, all at code 3 unless named:
+Runs outside CI, all at code 3 unless named, with the extracted core unless they
+say schematic:
 
 | Check | Result | Run |
 |---|---|---|
-| gain over codes 0 to 7, 27 C, 1.8 V | -1.57 to +1.20 dB about code 3 at tt, -1.54 to +0.90 dB at ff_hot | make codes |
-| gain at -40 and -50 dBm | differ by 0.0013 dB | make levels |
-| gain at half the time step | moves 0.0007 dB | make step |
-| gain at -22 dBm against -40 dBm | 0.09 dB lower | make compression |
-| CMFB margin, Tian's method against voltage injection, code 0 | within 0.12 deg at tt and ss_cold | make tian |
-| 150 uA common-mode step into op and on, codes 0, 3 and 7 | settles within 1 mV in 17 to 38 ns; at code 7 op sits 18 to 37 mV below v_cmref (pending) | make cm-step |
-| Shortest bench of each block at ss, -40 C with low res and cap, and at ff, 85 C with high res and cap, both at 1.71 V | quad_headroom 0.231 V (ss) and pmos_headroom 0.348 and 0.339 V missed, every other row met. trim_target, a row of tt alone, prints as missed there (-0.28 and -0.09 dB) | make crossings |
-| Device shares of the IF noise at 264 MHz in each held LO state, tt (estimate) | RF pair transistors 63.5%, R_T 17.4%, load R_S 7.5%, load PMOS 5.3%, and res_high_po makes its thermal noise in .noise | make noise |
+| drift terms at every corner and both supply ends (schematic) | supply moves the gain 0.03 to 0.19 dB; from -40 to 85 C at 1.71 V it falls 0.88 dB at ff and 0.46 dB at ss; the output pole sits at 750 MHz or above | make drift |
+| bias currents over the supply (schematic) | every current within 0.1%, the v_locm leg within 0.9%; 0.42 mA at tt | make bias |
+| quad current over the LO period (schematic) | one side falls to 3.5 uA at ss_cold and lies below the RF current peak for 34% of the period; above 0.6 mA at ff_hot | make quad-gaps |
+| gain over codes 0 to 7, 27 C, 1.8 V | -1.56 to +1.27 dB about code 3 at tt, -1.55 to +1.20 dB at ff_hot, steps of 0.21 to 0.64 dB | make codes |
+| gain at -40 and -50 dBm | differ by 0.0011 dB | make levels |
+| gain at half the time step | moves 0.0010 dB | make step |
+| gain at -22 dBm against -40 dBm | 0.07 dB lower at tt, 0.12 dB at ss_cold, 0.08 dB at ss_hot | make compression |
+| CMFB margin, Tian's method against voltage injection, code 0 | within 0.26 deg at tt and ss_cold | make tian |
+| 150 uA common-mode step into op and on, codes 0, 3 and 7 | settles within 1 mV in 15 to 38 ns; at code 7 op sits 41 mV below v_cmref at ss_hot (pending) | make cm-step |
+| shortest bench of each block at ss, -40 C with low res and cap, and at ff, 85 C with high res and cap, both at 1.71 V | every locked row met; quad_headroom (0.218 V) and tail_headroom (0.219 V) miss as at the locked corners; trim_target, a row of tt alone, prints as missed there | make crossings |
+| device shares of the IF noise at 264 MHz in each held LO state, tt (schematic, estimate) | RF pair transistors 62%, R_T 17%, load R_S 6.6%, load PMOS 5.1%, load R_L 3.3% | make noise |
 
 ## Commands
 
     make          # mixer bench at the typical corner: gain at codes 3 and 7, supply current
     make test     # unit tests, then signoff run on every configuration in signoff/, then the open items
 
+    make layout   # the core's GDS under build/layout
+
 `make codes`, `make levels`, `make step`, `make compression`, `make tian`,
-`make cm-step`, `make crossings` and `make noise` run the longer checks outside CI
-and write their records to runs/. The crossings' corners are in
-benches/crossings.toml, outside signoff/, so that CI does not run them.
+`make cm-step`, `make drift`, `make bias`, `make quad-gaps`, `make crossings` and
+`make noise` run the longer checks outside CI and write their records to runs/.
+The crossings' corners are in benches/crossings.toml, outside signoff/, so that
+CI does not run them. The runs/gain_spread_* files record the attempts at the
+spread rows, and runs/signoff_*.md the sign-off tables.
 
 ## Tools
 
 The sign-off is the `signoff` command, which must be installed on the machine; it
 is a tool the project needs and is not part of it. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. ngspice 45 with the SKY130 kit under
-$PDK_ROOT, Python 3 with NumPy and pytest, GNU make and patch are used as well;
+$PDK_ROOT, Magic, Netgen and KLayout (which signoff runs for DRC, LVS and
+extraction), Python 3 with NumPy and pytest, GNU make and patch are used as well;
 .ci/run installs what is missing.
