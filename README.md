@@ -120,7 +120,7 @@ say schematic:
 | CMFB margin, Tian's method against voltage injection, code 0 | within 0.26 deg at tt and ss_cold | make tian |
 | 150 uA common-mode step into op and on, codes 0, 3 and 7 | settles within 1 mV in 15 to 38 ns; at code 7 op sits 41 mV below v_cmref at ss_hot (pending) | make cm-step |
 | shortest bench of each block at ss, -40 C with low res and cap, and at ff, 85 C with high res and cap, both at 1.71 V | every locked row met; quad_headroom (0.218 V) and tail_headroom (0.219 V) miss as at the locked corners; trim_target, a row of tt alone, prints as missed there | make crossings |
-| device shares of the IF noise at 264 MHz in each held LO state, tt (schematic, estimate) | RF pair transistors 62%, R_T 17%, load R_S 6.6%, load PMOS 5.1%, load R_L 3.3% | make noise |
+| device shares of the IF noise at 264 MHz in each held LO state, tt (schematic, estimate) | the three largest devices are M1 and M2 (31.2% each) and one R_T leg (2.9%); by block, the RF pair with R_T 80%, load R_S 6.6%, load PMOS 5.1%, load R_L 3.3% | make noise |
 
 ## Commands
 
