@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout mixer test codes levels compression step tian cm-step quad-gaps drift bias crossings noise lock clean
+.PHONY: layout mixer test codes levels compression two-tone level-sweep step tian cm-step quad-gaps drift bias crossings noise budget cmfb-taps model model-codes plots area if-offset s11-band if-response temperature lock clean
 
 # Core layout: build/layout/core.mag and core.gds
 layout:
@@ -19,12 +19,19 @@ test:
 	python3 -m pytest -q tests
 	$(MAKE) layout
 	@mkdir -p build
-	@set -o pipefail; for config in $(CONFIGS); do \
+	@# The configurations run side by side, each into its own build/signoff folder,
+	@# since the drawn core's checks are mostly single-threaded.
+	@pids=""; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  /usr/bin/time -f "$$name: %U s user, %S s system, %e s wall" -o build/time-$$name.txt \
-	    signoff run $$config 2>&1 | tee build/signoff-$$name.log || exit 1; \
-	  cat build/time-$$name.txt; \
-	done
+	    signoff run $$config > build/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/signoff-$$name.log build/time-$$name.txt; \
+	done; \
+	exit $$status
 	python3 scripts/cpu_time.py build/signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
@@ -43,6 +50,10 @@ step: BENCH = step --corner tt
 step: ABOUT = gain at the bench's time step and at half of it, tt, code 3
 compression: BENCH = compression --corner tt,ss_cold,ss_hot
 compression: ABOUT = gain at -40 and -22 dBm, code 3
+two-tone: BENCH = two_tone --corner ss_cold
+two-tone: ABOUT = IF tones and IM3 of two -22 dBm tones, IM3 slope from a -40 dBm pair, trimmed code
+level-sweep: BENCH = level_sweep --corner ss_cold,ss_hot -j 2
+level-sweep: ABOUT = gain from -40 dBm up until it falls 1.5 dB, P1dB, trimmed code
 tian: BENCH = stability_tian --corner tt,ss_cold
 tian: ABOUT = CMFB phase margin by voltage injection and by Tian's method, code 0
 cm-step: BENCH = cm_step
@@ -54,8 +65,26 @@ drift: ABOUT = drift terms at every corner and both supply ends, code 3
 bias: BENCH = bias --schematic
 bias: ABOUT = bias currents at both supply ends, the pair's margin over 2 Id/gm, every corner
 
-codes levels step compression tian cm-step quad-gaps drift bias:
+s11-band: BENCH = s11_band --corner tt,ss_cold,ff_hot -j 2
+s11-band: ABOUT = S11 at 3.168, 3.300, 3.432, 3.564 and 3.696 GHz, worse LO state, code 3
+if-response: BENCH = if_response --corner tt
+if-response: ABOUT = conversion gain at IF from 66 to 528 MHz in 66 MHz steps, RF at 3.696 GHz less the IF, tt, code 3
+
+codes levels step compression two-tone level-sweep tian cm-step quad-gaps drift bias s11-band if-response:
 	$(RECORD)
+
+# Untrimmed IF offset over mismatch samples, with their mean and standard deviation
+if-offset:
+	@mkdir -p runs; set -o pipefail; \
+	{ echo "# made by make $@: DC offset ifp - ifn, LO running, RF idle, code 3, 10 mismatch samples at tt, extracted core"; \
+	  signoff sim signoff/gaymix.toml if_offset --corner tt --samples 10 -j 2 --out build/if_offset && \
+	  python3 -m gaymix.samples build/if_offset/spec/if_offset offset_mv 10; } | tee runs/if_offset.txt
+
+# Drawn core's bounding box and each block's device area
+area: layout
+	@mkdir -p runs; set -o pipefail; \
+	{ echo "# made by make $@: drawn core's bounding box from build/layout/core.gds, device area of each block from cells/"; \
+	  python3 -m gaymix.area; } | tee runs/area.txt
 
 # Shortest bench of each block at the crossings of the ranges, one run a corner.
 # The trim rows' supply sweep is held to the corners' 1.71 V.
@@ -72,6 +101,46 @@ noise:
 	{ echo "# made by make $@: device shares of the output noise at 264 MHz in each held LO state, tt, code 3, estimate from .noise, schematic core, whose device names the grouping reads"; \
 	  signoff sim signoff/gaymix.toml noise_split poly_noise --corner tt --schematic -j 1 --out build/noise && \
 	  grep -v ' = ' build/noise/spec/noise_split/tt/post.log; } | tee runs/noise.txt
+
+# Gain spread budget from the last sign-off run (make test). The record is written only
+# when every term is found and the terms add up to each place's spread.
+budget:
+	@mkdir -p build runs
+	python3 -m gaymix.budget build/signoff/gaymix > build/budget.txt
+	{ echo "# made by make $@: gain spread terms from the sign-off run's trim bench and rows, extracted core"; \
+	  cat build/budget.txt; } > runs/budget.txt
+	@cat runs/budget.txt
+
+# Model bench with the core's CMFB reference on each bias line, at ss_hot and tt
+cmfb-taps: layout
+	scripts/cmfb_taps.sh
+
+# Model figures at every corner, for the datasheet
+model:
+	@mkdir -p runs; set -o pipefail; \
+	{ echo "# made by make $@: model bench at every corner (block runs, the fit, the whole-mixer level sweep), extracted core"; \
+	  signoff sim signoff/gaymix.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3 --out build/model; } | tee runs/model.txt
+
+model-codes: BENCH = model_codes --corner tt,ss_cold,ff_hot --at temp=27 --at vdd=1.8 -j 3
+model-codes: ABOUT = model and one whole-mixer transient at codes 0, 3 and 7, 27 C and 1.8 V
+model-codes:
+	$(RECORD)
+
+# Datasheet curves and rows table, from the records in runs/ and the last sign-off run
+plots:
+	python3 scripts/datasheet_plots.py
+	python3 scripts/datasheet_table.py
+
+# Trimmed gain over temperature at both supply ends, code picked at 27 C and 1.8 V.
+# ss and ff run at three temperatures, since all five at every corner would take
+# about 80 minutes of one core.
+temperature:
+	@mkdir -p runs; set -o pipefail; \
+	{ echo "# made by make $@: trimmed gain at 1.71 and 1.89 V, tt at -40, 0, 27, 55 and 85 C, ss_cold and ff_hot (their process, res and cap) at -40, 27 and 85 C, extracted core"; \
+	  signoff sim signoff/gaymix.toml trim --corner tt --at temp=-40,0,27,55,85 --at vdd=1.71,1.89 \
+	    --samples 0 -j 2 --out build/temperature/tt && \
+	  signoff sim signoff/gaymix.toml trim --corner ss_cold,ff_hot --at temp=-40,27,85 --at vdd=1.71,1.89 \
+	    --samples 0 -j 2 --out build/temperature/corners; } | tee runs/temperature.txt
 
 lock:
 	signoff lock

@@ -55,9 +55,9 @@ def subcircuits(path, depth=0):
     return names
 
 
-def _include(match, defined):
+def _include(match, defined, folder):
     """An absolute .include line, or nothing where the netlist already defines every cell of the file."""
-    path = (MIXER_DECK.parent / match[2]).resolve()
+    path = (folder / match[2]).resolve()
     cells = subcircuits(path)
     repeated = cells & defined
     if repeated and repeated != cells:
@@ -65,21 +65,27 @@ def _include(match, defined):
     return "" if repeated else match[1] + str(path)
 
 
-def mixer_body(netlist, **params):
-    """The mixer deck's circuit and sources, with params set and no control block.
+def deck_body(deck, netlist, **params):
+    """A deck's circuit and sources without its title and control block, with params set.
 
     Includes are made absolute, and a file whose cells the netlist already defines is left out, since
     ngspice keeps the first definition of a subcircuit and a second one would only hide which one ran.
     """
+    deck = Path(deck)
     defined = subcircuits(netlist)
-    lines = MIXER_DECK.read_text().split("\n")[1:]
+    lines = deck.read_text().split("\n")[1:]
     body = "\n".join(lines)
     body = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", body)
     body = re.sub(r"(?im)^\.end\s*$", "", body)
-    body = re.sub(r"(?im)^(\.include\s+)(\S+)", lambda match: _include(match, defined), body)
+    body = re.sub(r"(?im)^(\.include\s+)(\S+)", lambda match: _include(match, defined, deck.parent), body)
     for name, value in params.items():
         body = set_param(body, name, value)
     return body
+
+
+def mixer_body(netlist, **params):
+    """The mixer deck's circuit and sources, with params set and no control block."""
+    return deck_body(MIXER_DECK, netlist, **params)
 
 
 def run(folder, name, title, header, netlist, body, control):

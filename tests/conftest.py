@@ -1,3 +1,4 @@
+import importlib.util
 import sys
 from pathlib import Path
 
@@ -26,3 +27,17 @@ def uneven_time():
         return np.append(time, stop)
 
     return make
+
+
+@pytest.fixture
+def script():
+    """A module of scripts/ by name, loaded without running its main."""
+
+    def load(name):
+        path = Path(__file__).resolve().parents[1] / "scripts" / f"{name}.py"
+        spec = importlib.util.spec_from_file_location(name, path)
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+        return module
+
+    return load

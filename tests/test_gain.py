@@ -52,3 +52,15 @@ def test_band_edge_window_off_grid(run):
     rf = cosine(run, LO_HZ - IF_HZ / 4, 0.01)
     with pytest.raises(ValueError, match="not a whole number"):
         conversion_gain_db(run, cosine(run, IF_HZ / 4), rf, *window(run[-1], 3), if_hz=IF_HZ / 4)
+
+
+def test_if_off_its_rf_grid(uneven_time):
+    if_hz, base = 3 * IF_HZ / 4, IF_HZ / 4
+    time = uneven_time(3 / base, 1 / (200 * LO_HZ))
+    rf = cosine(time, LO_HZ - if_hz, 0.01)
+    output = cosine(time, if_hz, 0.005) + cosine(time, LO_HZ, 0.05) + cosine(time, LO_HZ - if_hz, 0.002)
+    start, stop = window(time[-1], 1, base)
+    with pytest.raises(ValueError, match="not a whole number"):
+        conversion_gain_db(time, output, rf, start, stop, if_hz=if_hz)
+    gain = conversion_gain_db(time, output, rf, start, stop, if_hz=if_hz, base=base)
+    assert gain == pytest.approx(-6.0206, abs=0.005)

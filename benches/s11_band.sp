@@ -1,0 +1,71 @@
+GAYMIX s11_band: RF input match at five points across band 1, LO held in each switching state
+.include ../cells/core.sp
+.include ../cells/gaymix.sp
+.include match/t_match.sp
+.include match/l_match.sp
+
+.param code=3
+.param bit2={floor(code/4)} bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
+.param state=1
+.param hold={0.42/250}
+
+* SUPPLY
+vdd vdd 0 {vdd}
+
+* RF, 1 V differential EMF behind 2 x 50 ohm
+vrfp srfp 0 dc 0 ac 0.5
+vrfn srfn 0 dc 0 ac 0.5 180
+rsrfp srfp portp 50
+rsrfn srfn portn 50
+xtm portp portn rfp rfn t_match
+
+* LO idle, held by DC currents
+* The L-match blocks DC, so the switching state is set by pushing about 1.7 mA
+* through each 250 ohm gate resistor, 0.42 V above and below v_locm, the LO peak.
+vlop slop 0 0
+vlon slon 0 0
+rslop slop lop_s 50
+rslon slon lon_s 50
+xlm lop_s lon_s lop lon l_match
+ilop 0 lop dc {hold*state}
+ilon 0 lon dc {-hold*state}
+
+* TRIM PINS
+vt2 t2s 0 {vdd*bit2}
+vt1 t1s 0 {vdd*bit1}
+vt0 t0s 0 {vdd*bit0}
+rt2 t2s trim2 1k
+rt1 t1s trim1 1k
+rt0 t0s trim0 1k
+
+xdut vdd 0 rfp rfn lop lon ifp ifn trim2 trim1 trim0 gaymix
+
+* IF LOADS
+rlp ifp 0 1k
+clp ifp 0 200f
+rln ifn 0 1k
+cln ifn 0 200f
+
+* 132 MHz steps from 3.168 to 3.696 GHz
+.ac lin 5 3.168g 3.696g
+
+* Each frequency prints the worse of the two states. The first state's vector is
+* read back from its own plot after the second run.
+.control
+run
+let s11_state = db(2*(v(portp)-v(portn)) - 1)
+set first = $curplot
+alterparam state=-1
+reset
+run
+let s11_other = db(2*(v(portp)-v(portn)) - 1)
+let s11_first = {$first}.s11_state
+let s11_worse = (s11_first + s11_other + abs(s11_first - s11_other))/2
+let s11_3168mhz_db = s11_worse[0]
+let s11_3300mhz_db = s11_worse[1]
+let s11_3432mhz_db = s11_worse[2]
+let s11_3564mhz_db = s11_worse[3]
+let s11_3696mhz_db = s11_worse[4]
+print s11_3168mhz_db s11_3300mhz_db s11_3432mhz_db s11_3564mhz_db s11_3696mhz_db
+.endc
+.end

@@ -121,6 +121,7 @@ say schematic:
 | 150 uA common-mode step into op and on, codes 0, 3 and 7 | settles within 1 mV in 15 to 38 ns; at code 7 op sits 41 mV below v_cmref at ss_hot (pending) | make cm-step |
 | shortest bench of each block at ss, -40 C with low res and cap, and at ff, 85 C with high res and cap, both at 1.71 V | every locked row met; quad_headroom (0.218 V) and tail_headroom (0.219 V) miss as at the locked corners; trim_target, a row of tt alone, prints as missed there | make crossings |
 | device shares of the IF noise at 264 MHz in each held LO state, tt (schematic, estimate) | the three largest devices are M1 and M2 (31.2% each) and one R_T leg (2.9%); by block, the RF pair with R_T 80%, load R_S 6.6%, load PMOS 5.1%, load R_L 3.3% | make noise |
+| gain spread budget at the trimmed codes, from the CI run's trim bench and rows, with the extraction term against the recorded schematic run | trim residual -0.20 to +0.16 dB, supply half span 0.03 to 0.16 dB, temperature term -0.83 dB at ff_hot and +0.41 dB at ff_cold, mismatch 3 sigma 0.31 to 0.60 dB, extraction 0.87 dB; the terms add to every measured spread within 0.0001 dB | make budget |
 
 ## Commands
 
@@ -130,8 +131,14 @@ say schematic:
     make layout   # the core's GDS under build/layout
 
 `make codes`, `make levels`, `make step`, `make compression`, `make tian`,
-`make cm-step`, `make drift`, `make bias`, `make quad-gaps`, `make crossings` and
-`make noise` run the longer checks outside CI and write their records to runs/.
+`make cm-step`, `make drift`, `make bias`, `make quad-gaps`, `make crossings`,
+`make noise`, `make if-offset`, `make s11-band`, `make if-response` and
+`make temperature` run the longer checks outside CI and write their records to
+runs/. `make area` reports the drawn core's bounding box and each block's device
+area in runs/area.txt.
+`make budget` reads the last sign-off run in build/signoff/gaymix and writes the
+gain spread's terms to runs/budget.txt, and it fails when a term is missing or the
+terms do not add up to a place's measured spread.
 The crossings' corners are in benches/crossings.toml, outside signoff/, so that
 CI does not run them. The runs/gain_spread_* files record the attempts at the
 spread rows, and runs/signoff_*.md the sign-off tables.
