@@ -171,3 +171,40 @@ fingers at 70 uA, which took the untrimmed spread to 0.32 dB and the row to
 (runs/gain_spread_mismatch_attempt1 to 3). Of the 0.60 dB of 3 sigma, about
 0.39 dB is the trim step's residual, and the mean at -40 C is the typical
 part's own +0.43 dB of drift. The row is still open.
+
+Model read Z_out 8% high with the LO held
+-----------------------------------------
+
+The first model bench took Z_out from an .ac run with the LO held in each state,
+as the plan had it, and put the gain at 9.63 dB against the transistors' 8.90 dB
+at tt code 3. A whole-mixer transient that probed every stage placed the whole
+error in Gc Z_out (0.66 dB), not in the T-match or the buffer. With the LO
+running, the quad commutates the IF voltage at op onto xp, where the pair's
+capacitance loads it at LO +- IF, so the output sees less than the held quad's
+cascode impedance: 298 ohm against 322 ohm held. Z_out and the buffer gain now
+come from an IF test current with the LO running, and the model agrees within
+0.02 dB at tt (model bench, ``signoff sim signoff/gaymix.toml model``).
+
+Model gain drifted from the transistors with the trim code
+----------------------------------------------------------
+
+With Z_out and the buffer taken at code 3 for every code, the model read
+0.17 dB high at ff code 5 (model bench against runs/codes.txt), which made its
+trim pick code 4 where the trim bench picks 5. The quad's output conductance
+moves with its current, so Z_out and A_buf are now taken at each code that the
+search tries. The model then agrees with the transistors within 0.024 dB at
+codes 0, 3 and 7 at tt, ss and ff (make model-codes, runs/model_codes.txt).
+
+The CMFB reference fault escapes the P1dB row
+---------------------------------------------
+
+The planted fault puts the core's common-mode reference on nb_tail, so op and
+on sit near 0.88 V instead of 1.17 V. The quad and the pair lose their headroom
+and the gain at ss_hot falls from 8.66 to 3.91 dB, but the mixer compresses no
+sooner: the model's P1dB is -9.9 dBm there against -11.3 dBm without the fault
+(model bench on a patched copy). A device pushed into triode by a static shift
+lowers the gain rather than limiting the swing, and the design's P1dB sits about
+9 dB above the -22 dBm limit. No bias line that the pin could be wired to brings
+the P1dB near the limit (make cmfb-taps, runs/cmfb_taps.txt). The fault stays in
+as a listed miss, and a second entry with the same patch is caught by the gain at
+the trim point.

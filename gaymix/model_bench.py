@@ -158,7 +158,7 @@ def main():
         figures[f"gain_{_level_name(level)}_db"] = gain
         figures[f"model_gain_{_level_name(level)}_db"] = fitted.gain_db(level)
     if fitted.v_clip is None:
-        print(f"note: the transistors compress less than the cubic at every level of the sweep, so no clipping is fitted")
+        print("note: at the level that fits the clip, the transistors compress less than the cubic, so no clip is fitted")
     else:
         figures["v_clip_v"] = fitted.v_clip
     for name, value in figures.items():
