@@ -3,12 +3,12 @@ Design review
 
 The plan was reviewed before any design work, and a second reading of the plan
 and the specification added three cases (R1 to R3 below). The first circuit as
-built was then read again (F1 to F5), and the plan was revised for it (RV1). Each
-finding is kept here with its severity, the fix taken or the reason for none, and
-the run or test that covers it. Status is that of the run named. Sign-off figures
-come from ``signoff run signoff/gaymix.toml`` with the drawn core extracted
-(capacitance only), recorded in runs/signoff_extracted.md, unless the line names
-the schematic.
+built was then read again (F1 to F5, with minor notes M1 to M3), and the plan
+was revised for it (RV1). Each finding is kept here with its severity, the fix
+taken or the reason for none, and the run or test that covers it. Status is that
+of the run named. Sign-off figures come from ``signoff run signoff/gaymix.toml``
+with the drawn core extracted (capacitance only), recorded in
+runs/signoff_extracted.md, unless the line names the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -21,10 +21,15 @@ the schematic.
      - Status now
    * - DR1 model-drain-node
      - serious
-     - The model will take its conversion transconductance from gm_pair and quad
-       together with the real LO, and Z_out from the load with the core attached.
-     - model bench, gain_error_db at every corner and at codes 0, 3 and 7
-     - Not built: the model is on the pending list.
+     - The model takes its conversion transconductance from the drawn core with
+       the real LO and op and on shorted together, so the common-mode loop holds
+       them, and Z_out and the buffer gain from an IF test current with the LO
+       running, at each code. Z_out with the LO held read 8% high.
+     - model bench, gain_error_db at every corner; ``make model-codes`` at codes 0,
+       3 and 7 (recorded in runs/)
+     - Met: 0.009 to 0.049 dB over the corners at code 3 (signoff run, clean clone
+       of ac0872e), and within 0.024 dB at codes 0, 3 and 7 at tt, ss and ff
+       (make model-codes).
    * - DR2 gain-line-up
      - serious
      - Z_out near 345 ohm at tt with R_L of half an R_B unit (F4), IF buffer gain
@@ -46,11 +51,12 @@ the schematic.
      - serious
      - Injection near 25% (2 kohm a side); quad current rows of our own at codes
        3 and 0 at every corner.
-     - op bench rows quad_current and quad_current_code0; the -22 dBm transient
-       against the model's P1dB waits for the model
+     - op bench rows quad_current and quad_current_code0; the whole-mixer level
+       sweep at ss_cold and ss_hot against the model's P1dB (``make level-sweep``)
      - Met at every corner: 1.00 mA at code 3 against the 0.9 mA that the built gm
        asks for, and 0.58 mA at code 0, both at ss_cold (signoff run, extracted
-       core). The quad current over the LO period is in F5.
+       core). The quad current over the LO period is in F5. The transistors' P1dB
+       by level sweep is -13.04 dBm at ss_cold, beside the model's -13.14 dBm.
    * - DR5 trim-range
      - serious
      - Tail current I_nom (0.7 + 0.1 code), code 3 nominal; the T-match maps 100 to
@@ -64,11 +70,14 @@ the schematic.
      - serious
      - op near 1.17 V at tt (v_cmref 1.5 R_L units above vg_rf), LO near 0.42 V
        peak at the gates, headroom measured with the -22 dBm IF swing.
-     - op bench row quad_headroom at every corner; the -22 and -40 dBm transients
-       against the model's P1dB wait for the model
+     - op bench row quad_headroom at every corner; the model bench's level sweep
+       (-40 to -6 dBm) at every corner, and ``make level-sweep``
      - quad_headroom misses at ss_hot (0.212 V) and is pending; 0.235 V at tt
-       (signoff run, extracted core). The gain at -22 dBm against -40 dBm is in
-       runs/compression.txt (make compression).
+       (signoff run, extracted core). The gain falls 0.04 to 0.12 dB from -40 to
+       -22 dBm at the trimmed codes, and the model's P1dB is -13.14 dBm at worst
+       (ss_cold) against -22 dBm (signoff run). The planted CMFB reference fault,
+       op 0.3 V low, leaves the model's P1dB at -14.9 dBm or above, so the row
+       cannot catch it; it is a listed miss in signoff/pending.
    * - DR7 cmfb-break
      - serious
      - The loop is broken between cm_s and the OTA's sense gate, which are separate
@@ -111,25 +120,24 @@ the schematic.
      - Start-up runs with the LO and RF idle; the trim search bisects; the settling
        and step come from the halving test.
      - CI's sign-off run, with the time of each ngspice run logged
-     - Met. On a clean clone with the extracted core, .ci/run took 24 minutes of
-       wall time on 8 cores, the sign-off of gaymix 21 minutes of it. Its 278
-       ngspice runs took 10380 s in all, the longest 175 s (the op bench), as
-       logged by make test; most of the time is the trim bench's 40 mismatch
-       searches.
+     - CI_TIME
    * - DR12 minor-figures
      - minor
      - 25 ohm per gate in the noise estimate; PMOS sources degenerated by 50 ohm;
        both matches block DC.
      - mixer bench at ff_hot (supply current); noise bench
      - The noise bench runs at tt (14.6 dB). The supply current at ff_hot 1.89 V,
-       code 7, is 10.52 mA (mixer bench in the signoff run, extracted core); the
-       datasheet that states it is pending.
+       code 7, is 10.52 mA (mixer bench in the signoff run, extracted core), as the
+       datasheet states.
    * - R1 iip3-swing
      - serious
-     - The model's cubic will be fitted at ifp and ifn with the real load and the
-       IF buffers, and V_clip will hold the PMOS saturation limit.
-     - a -22 dBm two-tone transistor transient at ss_cold outside CI
-     - Not built: the rule stands on the pending rows p1db and iip3.
+     - The model's cubic is fitted at ifp and ifn with the real load and the IF
+       buffers, from a whole-mixer transient, and its clip from the same run's
+       level sweep.
+     - a -22 dBm two-tone transistor transient at ss_cold outside CI (``make
+       two-tone``)
+     - Met: IIP3 -3.82 dBm on the transistors with IM3 slopes of 2.98 and 3.05
+       dB/dB, beside the model's -3.51 dBm (runs/two_tone.txt, code 2).
    * - R2 deck-core-definition
      - none found
      - None needed. A probe configuration that listed core as a cell, with a
@@ -197,8 +205,11 @@ the schematic.
        schematic, since an extracted core has no device names)
      - The quad_current row is met (1.00 mA at ss_cold). One side still falls to
        3.5 uA at ss_cold, below the RF current peak for 34% of the period, and
-       stays above 0.6 mA at ff_hot (make quad-gaps). The model's V_clip is
-       pending with the model.
+       stays above 0.6 mA at ff_hot (make quad-gaps). The model's clip is fitted
+       from the whole mixer's level sweep; the transistors compress less than
+       the cubic at every corner, so no clip is fitted and P1dB is the cubic's,
+       -13.14 dBm at worst (signoff run), -13.04 dBm by the transistors' level
+       sweep at ss_cold.
    * - RV1 plan-revision
      - none, a change
      - The architecture changed with F1 to F4: half the Z_out for a pole above
@@ -209,3 +220,23 @@ the schematic.
      - The runs above. Extraction takes 0.86 dB of gain at tt (8.90 against 9.76 dB)
        and moves the worst S11 from -15.5 to -14.0 dB (signoff run; the schematic
        figures from runs/schematic.txt).
+   * - M1 model-trim-point
+     - minor (second round)
+     - The model picks its trim code from block runs at 27 C and 1.8 V for the
+       corner's process, and holds it at the corner.
+     - model bench at every corner
+     - Done: it picks code 3 at tt, 2 at ss and 5 at ff, as the trim bench does
+       (signoff run).
+   * - M2 quad-rule-gm
+     - minor (second round)
+     - The quad current rule is 0.9 mA, twice the RF current peak at -22 dBm at
+       the built gm.
+     - op bench row quad_current
+     - Met: 1.00 mA at ss_cold (signoff run).
+   * - M3 sizing-changes-list
+     - minor (second round)
+     - The v_locm clamp, the tail mirror's cascode and the bias PMOS length are
+       in the bias cell with their reasons beside them (cells/bias.sp). The bias
+       PMOS units are 4/1, not 4/2, since L = 1 keeps pg near 0.5 V at ss_cold.
+     - ``make bias`` (every bias current at both supply ends)
+     - Recorded in runs/bias.txt.

@@ -8,24 +8,35 @@ taps="v_cmref vg_rf nb_sf nb_tail nb_cm v_locm"
 corners="ss_hot,tt"
 intended="xcore vdd vss rfp rfn lop lon op on vg_rf nb_tail v_locm v_cmref nb_cm cm_s cm_s core"
 test -s build/layout/core.gds
-
 mkdir -p runs build/taps
+
+one_tap() {
+  local tap=$1 copy=build/taps/$1
+  rm -rf "$copy"
+  mkdir -p "$copy/build"
+  git ls-files -z | xargs -0 cp --parents -t "$copy"
+  cp -r build/layout "$copy/build/"
+
+  # Rewire the pin, and stop if the top level no longer reads as expected
+  grep -qx "$intended" "$copy/cells/gaymix.sp"
+  sed -i "s/^$intended\$/${intended/ v_cmref / $tap }/" "$copy/cells/gaymix.sp"
+  grep -q " v_locm $tap nb_cm " "$copy/cells/gaymix.sp"
+
+  # A rewired copy may miss rows, which makes signoff sim exit 1; the figures are
+  # still wanted, so the run counts only if both corners printed their line
+  (cd "$copy" && signoff sim signoff/gaymix.toml model --corner "$corners" -j 2 --out sim > sim.log 2>&1) || true
+  test "$(grep -c '^model [a-z_]*: model_code' "$copy/sim.log")" -eq 2
+}
+export -f one_tap
+export intended corners
+
+# Two taps at a time, four ngspice runs in all
+printf '%s\n' $taps | xargs -P 2 -I{} bash -c 'one_tap {}'
+
 {
   echo "# made by scripts/cmfb_taps.sh (make cmfb-taps): model bench with the core's v_cmref pin on each bias line, $corners, extracted core"
   for tap in $taps; do
-    copy=build/taps/$tap
-    rm -rf "$copy"
-    mkdir -p "$copy/build"
-    git ls-files -z | xargs -0 cp --parents -t "$copy"
-    cp -r build/layout "$copy/build/"
-
-    # Rewire the pin, and stop if the top level no longer reads as expected
-    grep -qx "$intended" "$copy/cells/gaymix.sp"
-    sed -i "s/^$intended\$/${intended/ v_cmref / $tap }/" "$copy/cells/gaymix.sp"
-    grep -q " v_locm $tap nb_cm " "$copy/cells/gaymix.sp"
-
-    (cd "$copy" && signoff sim signoff/gaymix.toml model --corner "$corners" -j 2 --out sim) \
-      | grep '^model ' | sed "s/^model \([a-z_]*\):/model \1 tap=$tap:/"
+    grep '^model ' "build/taps/$tap/sim.log" | sed "s/^model \([a-z_]*\):/model \1 tap=$tap:/"
   done
-} | tee runs/cmfb_taps.txt.new
-mv runs/cmfb_taps.txt.new runs/cmfb_taps.txt
+} > runs/cmfb_taps.txt
+cat runs/cmfb_taps.txt

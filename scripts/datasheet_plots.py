@@ -169,9 +169,9 @@ def s11_band(runs):
     for line in lines_of(path, "s11_band"):
         # Each held LO state prints under the same name, which signoff shows as LOW..HIGH, so take the worse match.
         worse = {name: value.high if isinstance(value, Range) else value for name, value in line.figures.items()}
-        pairs = indexed(line._replace(figures=worse), r"s11_(\d+)_db", int)
+        pairs = indexed(line._replace(figures=worse), r"s11_(\d+)mhz_db", int)
         if len(pairs) < 2:
-            raise RecordError(f"{path}: s11_band {line.corner} has fewer than two s11_N_db figures")
+            raise RecordError(f"{path}: s11_band {line.corner} has fewer than two s11_Nmhz_db figures")
         chart.curves.append(Curve(line.corner, [mhz / 1000 for mhz, _ in pairs], [db for _, db in pairs],
                                   COLOURS.get(line.corner, "black")))
     chart.horizontals.append((limit("s11", "max"), f"limit {limit('s11', 'max'):g} dB", "--"))

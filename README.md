@@ -9,6 +9,9 @@ resistors from vdd feed part of the pair's current into the quad's source nodes,
 the quad and the load carry less current and keep their headroom. Only nfet_01v8,
 pfet_01v8, res_high_po and cap_mim_m3_1 are used.
 
+The datasheet is [doc/datasheet.md](doc/datasheet.md), with its rows table in
+[doc/datasheet_rows.md](doc/datasheet_rows.md).
+
 ## Block diagram
 
 ```
@@ -61,7 +64,8 @@ and moves the worst S11 from -15.5 to -14.0 dB.
 ## Results
 
 The sign-off figures are from `signoff run signoff/gaymix.toml` (the run that
-`make test` makes), recorded in runs/signoff_extracted.md. The schematic column
+`make test` makes) in the clean-clone `.ci/run` of commit ac0872e, recorded in
+runs/signoff_extracted.md. The schematic column
 is `signoff sim` of the same benches with `--schematic` and no mismatch samples,
 recorded in runs/schematic.txt. There the trim bench still trims to the extracted
 core's nominal, so its spread rows are not comparable, and the operating bench,
@@ -80,14 +84,24 @@ list).
 | gain_spread_mismatch, 3 sigma of 10 samples | ±1 dB | not run | +1.020 dB, tt -40 C 1.89 V | | pending, 3 attempts |
 | gain_spread_untrimmed (printed) | none | not comparable | -1.26 dB, ff_hot 1.71 V | -0.08 / +0.05 dB | printed |
 | s11, 3.168 to 3.696 GHz | at most -9 dB | -15.53 dB, ff_cold | -13.98 dB, ff_cold | -14.56 dB | met |
-| p1db, model | at least -22 dBm | | | | pending, model not built |
-| iip3, model | at least -12 dBm | | | | pending, model not built |
-| model_agreement | at most 0.5 dB | | | | pending, model not built |
+| p1db, model, trimmed code | at least -22 dBm | | -13.14 dBm, ss_cold | -11.07 dBm | met |
+| iip3, model, trimmed code | at least -12 dBm | | -3.51 dBm, ss_cold | -1.43 dBm | met |
+| model_agreement, gain at code 3 | at most 0.5 dB | | 0.049 dB, ff_cold | 0.020 dB | met |
 | supply_current, code 7 | at most 12 mA | | | 7.99 mA (10.52 mA at ff_hot, 1.89 V) | met |
 | cmfb_stability, codes 0 and 7 | at least 45 deg | 72.0 deg, ff_cold | 72.3 deg, ff_cold | 76.0 deg | met |
 | bias_startup, 1 and 100 us ramps | at most 5 us | | 0.031 us, ss_cold | 0 us | met |
 | nf_dsb (stretch, estimate) | at most 12 dB | | | 14.56 dB | missed, pending |
 | lo_rf_isolation (stretch), 10 samples | at least 40 dB | | 64.6 dB | | met |
+
+Planted faults, each a patch in tests/faults/ that signoff applies to a copy:
+
+| Fault | Must fail | Result |
+|---|---|---|
+| startup_gate, the start-up device's gate on n1 | bias_startup | caught |
+| no_startup_device | bias_startup | caught |
+| quad_gate_layout, one quad unit's LO gate crossed in the layout (signoff/core.toml) | lvs | caught |
+| cmfb_reference_gain, the core's v_cmref pin on nb_tail | trim_target | caught |
+| cmfb_reference, the same patch | p1db | not caught, a listed miss: the model's P1dB stays at -14.9 to -8.8 dBm with op 0.3 V low; runs with --release only |
 
 Rows of the project's own, from the mixer, trim and operating benches (the
 operating bench at code 3 with the LO running and the RF at -22 dBm):
@@ -121,6 +135,16 @@ say schematic:
 | 150 uA common-mode step into op and on, codes 0, 3 and 7 | settles within 1 mV in 15 to 38 ns; at code 7 op sits 41 mV below v_cmref at ss_hot (pending) | make cm-step |
 | shortest bench of each block at ss, -40 C with low res and cap, and at ff, 85 C with high res and cap, both at 1.71 V | every locked row met; quad_headroom (0.218 V) and tail_headroom (0.219 V) miss as at the locked corners; trim_target, a row of tt alone, prints as missed there | make crossings |
 | device shares of the IF noise at 264 MHz in each held LO state, tt (schematic, estimate) | the three largest devices are M1 and M2 (31.2% each) and one R_T leg (2.9%); by block, the RF pair with R_T 80%, load R_S 6.6%, load PMOS 5.1%, load R_L 3.3% | make noise |
+| model against the transistors at codes 0, 3 and 7, 27 C, 1.8 V, tt, ss and ff | within 0.024 dB at every code and process | make model-codes |
+| model at every corner: trim code, line-up, fit, P1dB and IIP3 | codes 3, 2, 2, 5, 5 (tt, ss, ff), as the trim bench picks; P1dB -13.14 to -8.42 dBm, IIP3 -3.51 to +1.21 dBm | make model |
+| whole-mixer level sweep at the trimmed code, ss_cold and ss_hot | P1dB -13.04 dBm at ss_cold and -11.28 dBm at ss_hot, beside the model's -13.14 and -11.25 dBm | make level-sweep |
+| two tones of -22 dBm each at ss_cold, code 2 | IIP3 -3.82 dBm, IM3 slope 2.98 and 3.05 dB/dB, beside the model's -3.51 dBm | make two-tone |
+| model bench with the core's v_cmref pin on each bias line, ss_hot and tt | TAPS_SUMMARY | make cmfb-taps |
+| untrimmed IF offset, LO running, RF idle, 10 mismatch samples at tt | -5.2 to +7.7 mV, mean 0.76 mV, standard deviation 3.54 mV | make if-offset |
+| S11 at five frequencies across band 1, tt, ss_cold and ff_hot | -16.8 to -14.0 dB, worst at 3.696 GHz | make s11-band |
+| gain at IF from 66 to 528 MHz, tt | +0.34 dB at 66 MHz and -1.08 dB at 528 MHz against 264 MHz | make if-response |
+| trimmed gain against temperature at both supply ends, tt, ss and ff | 8.07 dB (ff, 85 C, 1.71 V) to 9.50 dB (ff, -40 C, 1.89 V); make exits 1 because signoff judges the tt-only trim_target row at ss and ff | make temperature |
+| drawn core and device areas | core 101.1 x 164.7 um; the undrawn bias and buffers hold 2551 um2 of devices | make area |
 | gain spread budget at the trimmed codes, from the CI run's trim bench and rows, with the extraction term against the recorded schematic run | trim residual -0.20 to +0.16 dB, supply half span 0.03 to 0.16 dB, temperature term -0.83 dB at ff_hot and +0.41 dB at ff_cold, mismatch 3 sigma 0.31 to 0.60 dB, extraction 0.87 dB; the terms add to every measured spread within 0.0001 dB | make budget |
 
 ## Commands
@@ -129,12 +153,14 @@ say schematic:
     make test     # unit tests, then signoff run on every configuration in signoff/, then the open items
 
     make layout   # the core's GDS under build/layout
+    make plots    # the datasheet's curves and rows table, from runs/ and build/signoff/gaymix
 
 `make codes`, `make levels`, `make step`, `make compression`, `make tian`,
 `make cm-step`, `make drift`, `make bias`, `make quad-gaps`, `make crossings`,
 `make noise`, `make if-offset`, `make s11-band`, `make if-response` and
-`make temperature` run the longer checks outside CI and write their records to
-runs/. `make area` reports the drawn core's bounding box and each block's device
+`make temperature`, `make model`, `make model-codes`, `make two-tone`,
+`make level-sweep` and `make cmfb-taps` run the longer checks outside CI and
+write their records to runs/. `make area` reports the drawn core's bounding box and each block's device
 area in runs/area.txt.
 `make budget` reads the last sign-off run in build/signoff/gaymix and writes the
 gain spread's terms to runs/budget.txt, and it fails when a term is missing or the
@@ -150,4 +176,6 @@ is a tool the project needs and is not part of it. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. ngspice 45 with the SKY130 kit under
 $PDK_ROOT, Magic, Netgen and KLayout (which signoff runs for DRC, LVS and
 extraction), Python 3 with NumPy and pytest, GNU make and patch are used as well;
-.ci/run installs what is missing.
+.ci/run installs what is missing. The datasheet's plots use matplotlib, and the
+area report KLayout's Python module; CI makes neither, so .ci/run does not
+install matplotlib.

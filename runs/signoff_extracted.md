@@ -1,4 +1,4 @@
-# made by signoff run signoff/gaymix.toml with the extracted core, commit 6950bd6; spec/table.md as signoff wrote it (its status words say 'on the schematic' for every row, the extracted core's rows too; its notes name bias and ifbuf as the only cells without a layout). 22 min wall on 8 cores.
+# made by signoff run signoff/gaymix.toml with the extracted core, in the clean-clone .ci/run of commit ac0872e; spec/table.md as signoff wrote it (its status words say 'on the schematic' for every row, the extracted core's rows too; its notes name bias and ifbuf as the only cells without a layout). The sign-off of gaymix took 24 min for its rows and 36 min in all, since the P1dB fault then still ran in CI (it runs with --release only since).
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Conversion gain, 3.432 GHz to 264 MHz, nominal trim code 3, whole mixer on transistors | at least 6 | 8.8958 | dB | tt | 8.8958 | 8.8958 | met on the schematic |
@@ -8,9 +8,9 @@
 | Trimmed gain less the nominal gain over fixed-seed mismatch samples, trimmed at 27 C and 1.8 V and held to both temperature and supply ends | at least -1, at most 1 | 1.0202 | dB | tt temp=-40 vdd=1.89, 3sigma of 10 samples | -0.76277 | 1.0202 | missed on the schematic |
 | Gain at code 3 less the nominal gain, untrimmed: printed, bound by nothing | no limit | -0.08099 | dB | tt vdd=1.71 | -1.2582 | 0.62645 | measured on the schematic (stretch) |
 | Worst S11 across 3.168 to 3.696 GHz, 100 ohm differential, through the lumped T-match, LO held in each switching state | at most -9 | -13.975 | dB | ff_cold | -14.555 | -13.975 | met on the schematic |
-| Input 1 dB compression, available power of the 100 ohm differential source, model, at the code trimmed for this corner | at least -22 |  | dBm |  |  |  | not measured |
-| Input third-order intercept, available power of the 100 ohm differential source, model, at the code trimmed for this corner | at least -12 |  | dBm |  |  |  | not measured |
-| Absolute difference of model and transistor conversion gain at trim code 3, same corner | at most 0.5 |  | dB |  |  |  | not measured |
+| Input 1 dB compression, available power of the 100 ohm differential source, model, at the code trimmed for this corner | at least -22 | -13.142 | dBm | ss_cold | -13.142 | -8.4198 | met on the schematic |
+| Input third-order intercept, available power of the 100 ohm differential source, model, at the code trimmed for this corner | at least -12 | -3.5138 | dBm | ss_cold | -3.5138 | 1.2133 | met on the schematic |
+| Absolute difference of model and transistor conversion gain at trim code 3, same corner | at most 0.5 | 0.048816 | dB | ff_cold | 0.0086385 | 0.048816 | met on the schematic |
 | Average supply current at trim code 7, LO and RF running | at most 12 | 7.9861 | mA | tt | 7.9861 | 7.9861 | met on the schematic |
 | Phase margin of the load's common-mode feedback loop, worse of trim codes 0 and 7 | at least 45 | 72.303 | deg | ff_cold | 72.303 | 79.328 | met on the schematic |
 | Time from the end of a supply ramp (1 us and 100 us ramps) until the bias current stays within 5% of its design point from .op | at most 5 | 0.030759 | us | ss_cold | 0 | 0.030759 | met on the schematic |
