@@ -204,7 +204,8 @@ and the gain at ss_hot falls from 8.66 to 3.91 dB, but the mixer compresses no
 sooner: the model's P1dB is -9.9 dBm there against -11.3 dBm without the fault
 (model bench on a patched copy). A device pushed into triode by a static shift
 lowers the gain rather than limiting the swing, and the design's P1dB sits about
-9 dB above the -22 dBm limit. No bias line that the pin could be wired to brings
-the P1dB near the limit (make cmfb-taps, runs/cmfb_taps.txt). The fault stays in
+9 dB above the -22 dBm limit. On every bias line that the pin could be wired to,
+the model's P1dB stays between -14.1 and -9.9 dBm at ss_hot and tt (make
+cmfb-taps, runs/cmfb_taps.txt). The fault stays in
 as a listed miss, and a second entry with the same patch is caught by the gain at
 the trim point.

@@ -27,13 +27,17 @@ STEP_PERIODS = 2
 RAMP_S = 0.1e-9
 
 
+def block_run(folder, name, title, header, netlist, deck, saved, **params):
+    """Run a block deck with params set and read back its saved vectors."""
+    run(folder, name, title, header, netlist, deck_body(deck, netlist, **params),
+        ["set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run", f"wrdata {name}.txt {' '.join(saved)}"])
+    return read_table(folder / f"{name}.txt", saved)
+
+
 def conversion(folder, header, netlist, code, tag):
     """T-match transfer M, conversion transconductance Gc and the LO gate peak, outputs shorted."""
-    name = f"conversion_code{code}_{tag}"
-    run(folder, name, f"conversion transconductance, code {code}", header, netlist,
-        deck_body(CONVERSION_DECK, netlist, code=code),
-        ["set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run", f"wrdata {name}.txt {' '.join(CONVERSION_SAVED)}"])
-    table = read_table(folder / f"{name}.txt", CONVERSION_SAVED)
+    table = block_run(folder, f"conversion_code{code}_{tag}", f"conversion transconductance, code {code}", header, netlist,
+                      CONVERSION_DECK, CONVERSION_SAVED, code=code)
     time = table["time"]
     start, stop = tone.window(time[-1], 1)
     port = abs(tone.phasor(time, table["v(portp)"] - table["v(portn)"], tone.RF_HZ, start, stop))
@@ -46,11 +50,8 @@ def conversion(folder, header, netlist, code, tag):
 
 def output(folder, header, netlist, code, tag, test_current=25e-6):
     """Single-ended Z_out at op and on and the IF buffers' gain at 264 MHz, LO running."""
-    name = f"output_code{code}_{tag}"
-    run(folder, name, f"output impedance and buffer gain, code {code}", header, netlist,
-        deck_body(OUTPUT_DECK, netlist, code=code, itest=f"{test_current:g}"),
-        ["set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run", f"wrdata {name}.txt {' '.join(OUTPUT_SAVED)}"])
-    table = read_table(folder / f"{name}.txt", OUTPUT_SAVED)
+    table = block_run(folder, f"output_code{code}_{tag}", f"output impedance and buffer gain, code {code}", header, netlist,
+                      OUTPUT_DECK, OUTPUT_SAVED, code=code, itest=f"{test_current:g}")
     time = table["time"]
     start, stop = tone.window(time[-1], 1)
     core = abs(tone.phasor(time, table["v(xdut.op)"] - table["v(xdut.on)"], tone.IF_HZ, start, stop))

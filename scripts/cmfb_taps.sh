@@ -31,7 +31,7 @@ export -f one_tap
 export intended corners
 
 # Two taps at a time, four ngspice runs in all
-printf '%s\n' $taps | xargs -P 2 -I{} bash -c 'one_tap {}'
+printf '%s\n' $taps | xargs -P 2 -I{} bash -c 'set -euo pipefail; one_tap {}'
 
 {
   echo "# made by scripts/cmfb_taps.sh (make cmfb-taps): model bench with the core's v_cmref pin on each bias line, $corners, extracted core"

@@ -114,37 +114,18 @@ def replace(path, old, new):
     path.write_text(text.replace(old, new))
 
 
-def test_garbled_record_fails(plots, copied):
-    replace(copied / "temperature.txt", "gain_db=8.5,", "gain_db=8.5 dB,")
-    with pytest.raises(RecordError, match="line 6"):
-        plots.gain_vs_temperature(copied)
+BROKEN_RECORDS = [
+    ("temperature.txt", "gain_db=8.5,", "gain_db=8.5 dB,", "line 6", "gain_vs_temperature"),
+    ("codes.txt", "gain_code4_db=9, ", "", "codes 0 to 7", "gain_vs_code"),
+    ("temperature.txt", "trim ff_hot temp=-40.0", "trim ff_cold temp=-40.0", "two or more temperatures", "gain_vs_temperature"),
+    ("model.txt", "model ss_hot:", "model ff_hot:", "no model line at ss_hot", "compression"),
+    ("two_tone.txt", "im3_330_dbv", "im3_upper_dbv", "no figure im3_330_dbv", "im3"),
+    ("if_response.txt", "# made by make if-response:", "# if-response:", "first line", "if_response"),
+]
 
 
-def test_missing_code_fails(plots, copied):
-    replace(copied / "codes.txt", "gain_code4_db=9, ", "")
-    with pytest.raises(RecordError, match="codes 0 to 7"):
-        plots.gain_vs_code(copied)
-
-
-def test_one_temperature_fails(plots, copied):
-    replace(copied / "temperature.txt", "trim ff_hot temp=-40.0", "trim ff_cold temp=-40.0")
-    with pytest.raises(RecordError, match="two or more temperatures"):
-        plots.gain_vs_temperature(copied)
-
-
-def test_model_without_corner_fails(plots, copied):
-    replace(copied / "model.txt", "model ss_hot:", "model ff_hot:")
-    with pytest.raises(RecordError, match="no model line at ss_hot"):
-        plots.compression(copied)
-
-
-def test_two_tone_without_name_fails(plots, copied):
-    replace(copied / "two_tone.txt", "im3_330_dbv", "im3_upper_dbv")
-    with pytest.raises(RecordError, match="no figure im3_330_dbv"):
-        plots.im3(copied)
-
-
-def test_record_without_header_fails(plots, copied):
-    replace(copied / "if_response.txt", "# made by make if-response:", "# if-response:")
-    with pytest.raises(RecordError, match="first line"):
-        plots.if_response(copied)
+@pytest.mark.parametrize("record, old, new, message, plot", BROKEN_RECORDS)
+def test_broken_record_fails(plots, copied, record, old, new, message, plot):
+    replace(copied / record, old, new)
+    with pytest.raises(RecordError, match=message):
+        getattr(plots, plot)(copied)

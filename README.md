@@ -139,7 +139,7 @@ say schematic:
 | model at every corner: trim code, line-up, fit, P1dB and IIP3 | codes 3, 2, 2, 5, 5 (tt, ss, ff), as the trim bench picks; P1dB -13.14 to -8.42 dBm, IIP3 -3.51 to +1.21 dBm | make model |
 | whole-mixer level sweep at the trimmed code, ss_cold and ss_hot | P1dB -13.04 dBm at ss_cold and -11.28 dBm at ss_hot, beside the model's -13.14 and -11.25 dBm | make level-sweep |
 | two tones of -22 dBm each at ss_cold, code 2 | IIP3 -3.82 dBm, IM3 slope 2.98 and 3.05 dB/dB, beside the model's -3.51 dBm | make two-tone |
-| model bench with the core's v_cmref pin on each bias line, ss_hot and tt | TAPS_SUMMARY | make cmfb-taps |
+| model bench with the core's v_cmref pin on each bias line, ss_hot and tt | the model's P1dB stays between -14.1 dBm (v_locm, ss_hot) and -9.9 dBm (nb_tail, ss_hot) on every line, while the gain at code 3 falls as far as 0.96 dB (nb_cm, ss_hot); the model meets the transistors within 0.57 dB there | make cmfb-taps |
 | untrimmed IF offset, LO running, RF idle, 10 mismatch samples at tt | -5.2 to +7.7 mV, mean 0.76 mV, standard deviation 3.54 mV | make if-offset |
 | S11 at five frequencies across band 1, tt, ss_cold and ff_hot | -16.8 to -14.0 dB, worst at 3.696 GHz | make s11-band |
 | gain at IF from 66 to 528 MHz, tt | +0.34 dB at 66 MHz and -1.08 dB at 528 MHz against 264 MHz | make if-response |
