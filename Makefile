@@ -115,15 +115,12 @@ budget:
 cmfb-taps: layout
 	scripts/cmfb_taps.sh
 
-# Model figures at every corner, for the datasheet
-model:
-	@mkdir -p runs; set -o pipefail; \
-	{ echo "# made by make $@: model bench at every corner (block runs, the fit, the whole-mixer level sweep), extracted core"; \
-	  signoff sim signoff/gaymix.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3 --out build/model; } | tee runs/model.txt
-
+# Model figures at every corner, for the datasheet, and beside the transistors at three codes
+model: BENCH = model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3
+model: ABOUT = model bench at every corner (block runs, the fit, the whole-mixer level sweep)
 model-codes: BENCH = model_codes --corner tt,ss_cold,ff_hot --at temp=27 --at vdd=1.8 -j 3
 model-codes: ABOUT = model and one whole-mixer transient at codes 0, 3 and 7, 27 C and 1.8 V
-model-codes:
+model model-codes:
 	$(RECORD)
 
 # Datasheet curves and rows table, from the records in runs/ and the last sign-off run

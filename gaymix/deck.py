@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from gaymix.waveform import read_table
+
 ROOT = Path(__file__).resolve().parent.parent
 MIXER_DECK = ROOT / "benches" / "mixer.sp"
 
@@ -88,6 +90,14 @@ def mixer_body(netlist, **params):
     return deck_body(MIXER_DECK, netlist, **params)
 
 
+def mixer_settle_s():
+    """The mixer deck's settling time, its tsettle parameter, in seconds."""
+    match = re.search(r"(?im)^\.param tsettle=([\d.]+)n\b", MIXER_DECK.read_text())
+    if not match:
+        raise SimulationError(f"{MIXER_DECK.name} has no '.param tsettle=...n' line")
+    return float(match[1]) * 1e-9
+
+
 def run(folder, name, title, header, netlist, body, control):
     """Write NAME.sp in folder from the corner header, the netlist, a body and control lines, and run it."""
     deck = folder / f"{name}.sp"
@@ -99,3 +109,10 @@ def run(folder, name, title, header, netlist, body, control):
     if done.returncode or errors:
         raise SimulationError(f"{deck.name}: exit {done.returncode}; {errors[:2]}")
     return log
+
+
+def run_table(folder, name, title, header, netlist, body, saved, analysis="run"):
+    """Run a deck that writes the saved vectors to NAME.txt, and read them back."""
+    run(folder, name, title, header, netlist, body,
+        ["set wr_singlescale", "set wr_vecnames", "option numdgt=10", analysis, f"wrdata {name}.txt {' '.join(saved)}"])
+    return read_table(folder / f"{name}.txt", saved)

@@ -4,15 +4,13 @@ import math
 
 from gaymix import tone
 from gaymix.bench import KEPT_PERIODS
-from gaymix.deck import corner_header, mixer_body, run, signoff_environment
+from gaymix.deck import corner_header, mixer_body, mixer_settle_s, run_table, signoff_environment
 from gaymix.gain import conversion_gain_db
 from gaymix.trim_bench import SAVED
-from gaymix.waveform import read_table
 
 CODE = 3
 IF_STEP_HZ = 66e6
 IF_FREQUENCIES_HZ = [step * IF_STEP_HZ for step in range(1, 9)]
-SETTLE_S = 22.7273e-9  # the mixer deck's settling
 
 
 def grid_hz(if_hz):
@@ -32,16 +30,13 @@ def window_periods(if_hz):
 def response_gain(folder, header, netlist, if_hz, vdd, temp):
     """Conversion gain in dB at one IF, from a transient whose stop time fits that IF's window."""
     periods, base = window_periods(if_hz)
-    stop = SETTLE_S + periods / base
+    stop = mixer_settle_s() + periods / base
     name = f"if_response_{if_hz / 1e6:g}mhz"
-    body = mixer_body(netlist, code=CODE, frf=f"{tone.LO_HZ - if_hz:.10g}", tsettle=f"{SETTLE_S * 1e9:g}n")
+    body = mixer_body(netlist, code=CODE, frf=f"{tone.LO_HZ - if_hz:.10g}")
 
     # The deck's .tran stops two 264 MHz periods after settling, so the run is given its own stop time.
-    run(folder, name, f"mixer transient, code {CODE}, IF {if_hz / 1e6:g} MHz, {vdd:g} V, {temp:g} C",
-        corner_header(header, vdd, temp), netlist, body,
-        ["set wr_singlescale", "set wr_vecnames", "option numdgt=10", f"tran 1p {stop * 1e9:.6f}n 0 2p",
-         f"wrdata {name}.txt {' '.join(SAVED)}"])
-    table = read_table(folder / f"{name}.txt", SAVED)
+    table = run_table(folder, name, f"mixer transient, code {CODE}, IF {if_hz / 1e6:g} MHz, {vdd:g} V, {temp:g} C",
+                      corner_header(header, vdd, temp), netlist, body, SAVED, analysis=f"tran 1p {stop * 1e9:.6f}n 0 2p")
     time = table["time"]
     start, end = tone.window(time[-1], periods, base)
     return conversion_gain_db(time, table["v(ifp)"] - table["v(ifn)"], table["v(portp)"] - table["v(portn)"],

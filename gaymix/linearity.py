@@ -7,9 +7,8 @@ import sys
 
 from gaymix import tone
 from gaymix.compression import CompressionError, compression_point_dbm, intercept_dbm
-from gaymix.deck import SimulationError, corner_header, mixer_body, run, signoff_environment
+from gaymix.deck import SimulationError, corner_header, mixer_body, mixer_settle_s, run_table, signoff_environment
 from gaymix.trim_bench import mixer_gain
-from gaymix.waveform import read_table
 
 # Trimmed codes from the trim bench's search at 27 C and 1.8 V, signoff run on the extracted core
 TRIMMED_CODES = {"ss": 2, "tt": 3, "ff": 5}
@@ -18,7 +17,6 @@ TRIMMED_CODES = {"ss": 2, "tt": 3, "ff": 5}
 GRID_HZ = 33e6
 IF_TONES_HZ = (tone.IF_HZ, tone.IF_HZ + GRID_HZ)
 IM3_HZ = (2 * IF_TONES_HZ[0] - IF_TONES_HZ[1], 2 * IF_TONES_HZ[1] - IF_TONES_HZ[0])
-SETTLE_S = 22.7273e-9
 TWO_TONE_DBM = -22.0
 SMALL_DBM = -40.0
 
@@ -50,11 +48,10 @@ def two_tone_run(folder, header, netlist, code, vdd, temp, prf_dbm):
     """IF amplitudes in dB of volts of the two tones and the two IM3 products, keyed by frequency."""
     name = f"two_tone_code{code}_{prf_dbm:g}dbm".replace("-", "m")
     body = two_tone_source(mixer_body(netlist, code=code, prf_dbm=f"{prf_dbm:g}"))
-    stop = SETTLE_S + 1 / GRID_HZ
-    run(folder, name, f"two-tone mixer transient, code {code}, {prf_dbm:g} dBm a tone", corner_header(header, vdd, temp),
-        netlist, body, ["set wr_singlescale", "set wr_vecnames", "option numdgt=10", f"tran 1p {stop * 1e9:.6g}n 0 2p",
-                        f"wrdata {name}.txt v(ifp) v(ifn)"])
-    table = read_table(folder / f"{name}.txt", ["v(ifp)", "v(ifn)"])
+    stop = mixer_settle_s() + 1 / GRID_HZ
+    table = run_table(folder, name, f"two-tone mixer transient, code {code}, {prf_dbm:g} dBm a tone",
+                      corner_header(header, vdd, temp), netlist, body, ["v(ifp)", "v(ifn)"],
+                      analysis=f"tran 1p {stop * 1e9:.6g}n 0 2p")
     time = table["time"]
     start, end = tone.window(time[-1], 1, GRID_HZ)
     output = table["v(ifp)"] - table["v(ifn)"]

@@ -7,11 +7,11 @@ import sys
 import numpy as np
 
 from gaymix import model, tone
-from gaymix.deck import ROOT, SimulationError, corner_header, deck_body, mixer_body, run, signoff_environment
+from gaymix.deck import (ROOT, SimulationError, corner_header, deck_body, mixer_body, mixer_settle_s, run_table,
+                         signoff_environment)
 from gaymix.gain import conversion_gain_db
 from gaymix.trim import bisect_code
 from gaymix.trim_bench import NOMINAL_GAIN_DB, TRIM_TEMP, TRIM_VDD, mixer_gain
-from gaymix.waveform import read_table
 
 CONVERSION_DECK = ROOT / "benches" / "model" / "conversion.sp"
 OUTPUT_DECK = ROOT / "benches" / "model" / "output.sp"
@@ -22,22 +22,14 @@ MIXER_SAVED = ["v(portp)", "v(portn)", "v(ifp)", "v(ifn)"]
 # Level sweep: the first level settles as the mixer bench does, each later one
 # is held two IF periods, reached by a 0.1 ns ramp, and read over the second
 LEVELS_DBM = (-40.0, -22.0, -16.0, -12.0, -9.0, -6.0)
-TSETTLE_S = 22.7273e-9
 STEP_PERIODS = 2
 RAMP_S = 0.1e-9
 
 
-def block_run(folder, name, title, header, netlist, deck, saved, **params):
-    """Run a block deck with params set and read back its saved vectors."""
-    run(folder, name, title, header, netlist, deck_body(deck, netlist, **params),
-        ["set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run", f"wrdata {name}.txt {' '.join(saved)}"])
-    return read_table(folder / f"{name}.txt", saved)
-
-
 def conversion(folder, header, netlist, code, tag):
     """T-match transfer M, conversion transconductance Gc and the LO gate peak, outputs shorted."""
-    table = block_run(folder, f"conversion_code{code}_{tag}", f"conversion transconductance, code {code}", header, netlist,
-                      CONVERSION_DECK, CONVERSION_SAVED, code=code)
+    table = run_table(folder, f"conversion_code{code}_{tag}", f"conversion transconductance, code {code}", header, netlist,
+                      deck_body(CONVERSION_DECK, netlist, code=code), CONVERSION_SAVED)
     time = table["time"]
     start, stop = tone.window(time[-1], 1)
     port = abs(tone.phasor(time, table["v(portp)"] - table["v(portn)"], tone.RF_HZ, start, stop))
@@ -50,8 +42,8 @@ def conversion(folder, header, netlist, code, tag):
 
 def output(folder, header, netlist, code, tag, test_current=25e-6):
     """Single-ended Z_out at op and on and the IF buffers' gain at 264 MHz, LO running."""
-    table = block_run(folder, f"output_code{code}_{tag}", f"output impedance and buffer gain, code {code}", header, netlist,
-                      OUTPUT_DECK, OUTPUT_SAVED, code=code, itest=f"{test_current:g}")
+    table = run_table(folder, f"output_code{code}_{tag}", f"output impedance and buffer gain, code {code}", header, netlist,
+                      deck_body(OUTPUT_DECK, netlist, code=code, itest=f"{test_current:g}"), OUTPUT_SAVED)
     time = table["time"]
     start, stop = tone.window(time[-1], 1)
     core = abs(tone.phasor(time, table["v(xdut.op)"] - table["v(xdut.on)"], tone.IF_HZ, start, stop))
@@ -83,7 +75,7 @@ def staircase(folder, header, netlist, code):
     """Whole-mixer gain at each of LEVELS_DBM in one transient, the RF amplitude stepped."""
     name = f"staircase_code{code}"
     period = 1 / tone.IF_HZ
-    first = TSETTLE_S + period
+    first = mixer_settle_s() + period
     ends = [first + STEP_PERIODS * period * k for k in range(len(LEVELS_DBM))]
     envelope = []
     for level, end in zip(LEVELS_DBM, ends):
@@ -97,9 +89,8 @@ def staircase(folder, header, netlist, code):
     body = re.sub(r"(?m)^vrfp .*$", f"venv envelope 0 pwl({' '.join(envelope)})\n"
                   f"brfp srfp 0 v=v(envelope)*sin(2*pi*{tone.RF_HZ:g}*time)", body)
     body = re.sub(r"(?m)^vrfn .*$", f"brfn srfn 0 v=-v(envelope)*sin(2*pi*{tone.RF_HZ:g}*time)", body)
-    run(folder, name, f"whole mixer, RF stepped through {len(LEVELS_DBM)} levels, code {code}", header, netlist, body,
-        ["set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run", f"wrdata {name}.txt {' '.join(MIXER_SAVED)}"])
-    table = read_table(folder / f"{name}.txt", MIXER_SAVED)
+    table = run_table(folder, name, f"whole mixer, RF stepped through {len(LEVELS_DBM)} levels, code {code}", header, netlist,
+                      body, MIXER_SAVED)
     time = table["time"]
     gains = [conversion_gain_db(time, table["v(ifp)"] - table["v(ifn)"], table["v(portp)"] - table["v(portn)"],
                                 end - period, end) for end in ends]

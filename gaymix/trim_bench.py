@@ -4,10 +4,9 @@ import math
 
 from gaymix import tone
 from gaymix.bench import KEPT_PERIODS
-from gaymix.deck import corner_header, mixer_body, run, signoff_environment
+from gaymix.deck import corner_header, mixer_body, run_table, signoff_environment
 from gaymix.gain import conversion_gain_db
 from gaymix.trim import bisect_code
-from gaymix.waveform import read_table
 
 # Gain at tt, 1.8 V, 27 C and code 3 with the extracted core, from the mixer bench (`make`)
 NOMINAL_GAIN_DB = 8.896
@@ -20,9 +19,8 @@ def mixer_gain(folder, header, netlist, code, vdd, temp, prf_dbm=-40.0, step_sca
     """Conversion gain in dB of one mixer transient."""
     name = f"mixer_code{code}_{vdd:g}v_{temp:g}c_{prf_dbm:g}dbm_step{step_scale:g}".replace("-", "m")
     body = mixer_body(netlist, code=code, prf_dbm=f"{prf_dbm:g}", tstep_max=f"{2 * step_scale:g}p")
-    run(folder, name, f"mixer transient, code {code}, {vdd:g} V, {temp:g} C", corner_header(header, vdd, temp), netlist,
-        body, ["set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run", f"wrdata {name}.txt {' '.join(SAVED)}"])
-    table = read_table(folder / f"{name}.txt", SAVED)
+    table = run_table(folder, name, f"mixer transient, code {code}, {vdd:g} V, {temp:g} C", corner_header(header, vdd, temp),
+                      netlist, body, SAVED)
     time = table["time"]
     start, stop = tone.window(time[-1], KEPT_PERIODS)
     return conversion_gain_db(time, table["v(ifp)"] - table["v(ifn)"], table["v(portp)"] - table["v(portn)"], start, stop)
