@@ -96,7 +96,7 @@ runs/signoff_extracted.md, unless the line names the schematic.
        the start-up device must end below 1% of the bias current.
      - startup bench; faults startup_gate and no_startup_device in the sign-off run
      - Met: settle 0 to 0.031 us over the corners, and both faults fail the startup
-       row (signoff run, faults 2 of 2).
+       row (signoff run of 6dc8ede, faults check 3 of 3 with the CMFB gain fault).
    * - DR9 nf-method
      - serious for the figure
      - Held-state densities at 264 MHz, averaged, less the RF sources' share, over

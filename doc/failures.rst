@@ -209,3 +209,13 @@ the model's P1dB stays between -14.1 and -9.9 dBm at ss_hot and tt (make
 cmfb-taps, runs/cmfb_taps.txt). The fault stays in
 as a listed miss, and a second entry with the same patch is caught by the gain at
 the trim point.
+
+CI passed 30 minutes with the P1dB fault
+----------------------------------------
+
+The first clean-clone run with the model took 36 minutes (.ci/run of ac0872e):
+the rows 24.4 minutes and the faults 11.4. signoff reruns a fault's row at every
+corner two at a time, and the P1dB fault's row is the model bench, about four
+minutes a corner. The fault, already a listed miss, now runs with --release
+only, and the two configurations run side by side; the next clean-clone run took
+27.1 minutes (6dc8ede).

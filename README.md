@@ -101,7 +101,7 @@ Planted faults, each a patch in tests/faults/ that signoff applies to a copy:
 | no_startup_device | bias_startup | caught |
 | quad_gate_layout, one quad unit's LO gate crossed in the layout (signoff/core.toml) | lvs | caught |
 | cmfb_reference_gain, the core's v_cmref pin on nb_tail | trim_target | caught |
-| cmfb_reference, the same patch | p1db | not caught, a listed miss: the model's P1dB stays at -14.9 to -8.8 dBm with op 0.3 V low; runs with --release only |
+| cmfb_reference, the same patch | p1db | not caught, a listed miss: the model's P1dB stays at -14.9 to -8.8 dBm with op 0.3 V low (CI run of ac0872e, where it still ran); runs with --release only |
 
 Rows of the project's own, from the mixer, trim and operating benches (the
 operating bench at code 3 with the LO running and the RF at -22 dBm):
