@@ -217,5 +217,4 @@ The first clean-clone run with the model took 36 minutes (.ci/run of ac0872e):
 the rows 24.4 minutes and the faults 11.4. signoff reruns a fault's row at every
 corner two at a time, and the P1dB fault's row is the model bench, about four
 minutes a corner. The fault, already a listed miss, now runs with --release
-only, and the two configurations run side by side; the next clean-clone run took
-27.1 minutes (6dc8ede).
+only, and the next clean-clone run took 27.1 minutes (6dc8ede).
