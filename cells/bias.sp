@@ -1,5 +1,5 @@
 * Constant-gm bias with start-up, tail trim and replica references
-.subckt bias vdd vss trim2 trim1 trim0 vg_rf nb_tail v_locm v_cmref nb_cm nb_sf
+.subckt bias vdd vss trim2 trim1 trim0 vg_rf nb_tail v_locm v_cmref nb_cm nb_sf trim2_n trim1_n trim0_n
 
 * BETA MULTIPLIER
 * The RF pair's length near its density, so the pair's gm follows 1/R_B. Both
@@ -63,16 +63,18 @@ xmsd su n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.5
 xmss pg su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * TAIL REFERENCE AND TRIM
-* base leg 0.7 I_nom, 70 uA
-xmpt dt pg vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=1 nf=28 ad=16.24 as=17.4 pd=120.12 ps=128.7
-xmct nb_tail vpc dt vdd sky130_fd_pr__pfet_01v8 w=112 l=0.5 nf=28 ad=16.24 as=17.4 pd=120.12 ps=128.7
-* legs 0.1, 0.2 and 0.4 I_nom
-xmpt0 dt0 pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xmct0 leg0 vpc dt0 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xmpt1 dt1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xmct1 leg1 vpc dt1 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xmpt2 dt2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
-xmct2 leg2 vpc dt2 vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+* Base leg 0.775 I_nom and steps of 0.075 I_nom, so the first step is near
+* 0.4 dB and the last near 0.25 dB. Steps of 0.1 over a 0.7 base gave 0.64 dB
+* at the bottom of the range.
+xmpt dt pg vdd vdd sky130_fd_pr__pfet_01v8 w=124 l=1 nf=31 ad=18.56 as=18.56 pd=137.3 ps=137.3
+xmct nb_tail vpc dt vdd sky130_fd_pr__pfet_01v8 w=124 l=0.5 nf=31 ad=18.56 as=18.56 pd=137.3 ps=137.3
+* legs 0.075, 0.15 and 0.3 I_nom
+xmpt0 dt0 pg vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xmct0 leg0 vpc dt0 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xmpt1 dt1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+xmct1 leg1 vpc dt1 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+xmpt2 dt2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+xmct2 leg2 vpc dt2 vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 * The switches pass into nb_tail at 0.9 V with a 1.71 V gate, so at ss -40 C
 * they sit near threshold. At 1 uA/um their drop pushed the leg cascodes out of
 * saturation and code 7 moved 2.6% over the supply; they now run at 0.33 uA/um.
@@ -84,6 +86,15 @@ xmt nd nb_tail vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20
 * M0 sits near 0.3 V. This M1 finger at the pair's density holds xmt's drain
 * at the tail's voltage at every code, which removes a 6% Vds error from the mirror.
 xmtc nb_tail vg_rf nd vss sky130_fd_pr__nfet_01v8 w=9 l=0.25 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
+
+* INJECTION SWITCH DRIVE
+* The core's injection legs switch on PMOS, so each trim pin is inverted here.
+xmip0 trim0_n trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmin0 trim0_n trim0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmip1 trim1_n trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmin1 trim1_n trim1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmip2 trim2_n trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmin2 trim2_n trim2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NB_CM AND NB_SF
 * 20 uA into one finger of the CMFB tail

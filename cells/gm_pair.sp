@@ -1,5 +1,5 @@
 * RF transconductance pair with resistive current injection
-.subckt gm_pair vdd vss rfp rfn xp xn vg_rf nb_tail
+.subckt gm_pair vdd vss rfp rfn xp xn vg_rf nb_tail trim2_n trim1_n trim0_n
 
 * RF PAIR
 * 180/0.25 in 36 fingers: 2 mA each at gm near 25 mS, in moderate inversion,
@@ -27,7 +27,33 @@ xrt6 rfn vg_rf vss sky130_fd_pr__res_high_po w=5.73 l=1.36
 xcg vg_rf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * INJECTION
-* about 2 kohm: 0.5 mA a side, a quarter of the pair current at tt
-xri1 vdd xp vss sky130_fd_pr__res_high_po w=1.41 l=7.47
-xri2 vdd xn vss sky130_fd_pr__res_high_po w=1.41 l=7.47
+* Each trim step adds to the pair half its tail step and lands the same
+* current here, so the quad and the load carry one current at every code.
+* A fixed injection let every step pile into the quad and the load, which ran
+* out of room at ff 85 C and 1.71 V, where the upper codes stopped adding gain.
+* Unit legs of about 3.3 kohm: trim0 is two in series, trim1 one, trim2 two
+* in parallel. Code 0 injects nothing, which leaves the quad its floor at
+* ss -40 C, where the pair current is lowest.
+
+* trim0 legs
+xms0p s0p trim0_n vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xri0p1 s0p i0p vss sky130_fd_pr__res_high_po w=1.41 l=13.3
+xri0p2 i0p xp vss sky130_fd_pr__res_high_po w=1.41 l=13.3
+xms0n s0n trim0_n vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xri0n1 s0n i0n vss sky130_fd_pr__res_high_po w=1.41 l=13.3
+xri0n2 i0n xn vss sky130_fd_pr__res_high_po w=1.41 l=13.3
+
+* trim1 legs
+xms1p s1p trim1_n vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xri1p s1p xp vss sky130_fd_pr__res_high_po w=1.41 l=13.3
+xms1n s1n trim1_n vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xri1n s1n xn vss sky130_fd_pr__res_high_po w=1.41 l=13.3
+
+* trim2 legs
+xms2p s2p trim2_n vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xri2p1 s2p xp vss sky130_fd_pr__res_high_po w=1.41 l=13.3
+xri2p2 s2p xp vss sky130_fd_pr__res_high_po w=1.41 l=13.3
+xms2n s2n trim2_n vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xri2n1 s2n xn vss sky130_fd_pr__res_high_po w=1.41 l=13.3
+xri2n2 s2n xn vss sky130_fd_pr__res_high_po w=1.41 l=13.3
 .ends gm_pair
