@@ -2,14 +2,17 @@
 .subckt bias vdd vss trim2 trim1 trim0 vg_rf nb_tail v_locm v_cmref nb_cm nb_sf trim2_n trim1_n trim0_n
 
 * BETA MULTIPLIER
-* The RF pair's length near its density, so the pair's gm follows 1/R_B. Both
-* NMOS sit under cascodes at the same Vds, near 0.3 V, so neither DIBL nor the
-* supply moves the current; uncascoded, it rose 6% from 1.71 to 1.89 V. The
-* branches run 70 uA on two fingers of xmn1: at one finger and 35 uA their Vth
-* mismatch moved the gain 0.45 dB (1 sigma) before trim.
-xmn1 s1 n1 vss vss sky130_fd_pr__nfet_01v8 w=6.16 l=0.25 nf=2 ad=0.8932 as=1.7864 pd=6.74 ps=13.48
+* At L = 0.5 the multiplier runs at a higher inversion level than the RF
+* pair, which gives the pair's gm a small positive temperature coefficient
+* that offsets what the pair and the load lose hot; at the pair's L of 0.25
+* the gain fell 0.39 dB from -40 to 85 C at tt (schematic), and at 0.5 it
+* moves 0.04 dB. Both NMOS sit under cascodes at the same Vds, near 0.3 V, so
+* neither DIBL nor the supply moves the current; uncascoded, it rose 6% from
+* 1.71 to 1.89 V. The branches run 70 uA on two fingers of xmn1, whose area
+* sets the untrimmed gain mismatch.
+xmn1 s1 n1 vss vss sky130_fd_pr__nfet_01v8 w=6.16 l=0.5 nf=2 ad=0.8932 as=1.7864 pd=6.74 ps=13.48
 * K = 4 in fingers of xmn1
-xmn2 s2 n1 rb vss sky130_fd_pr__nfet_01v8 w=24.64 l=0.25 nf=8 ad=3.5728 as=4.466 pd=26.96 ps=33.7
+xmn2 s2 n1 rb vss sky130_fd_pr__nfet_01v8 w=24.64 l=0.5 nf=8 ad=3.5728 as=4.466 pd=26.96 ps=33.7
 * cascodes in the same 1:4 ratio, so the drains of xmn1 and xmn2 sit equal
 xmnc1 n1 vnc s1 vss sky130_fd_pr__nfet_01v8 w=6.16 l=0.25 nf=2 ad=0.8932 as=1.7864 pd=6.74 ps=13.48
 xmnc2 pg vnc s2 vss sky130_fd_pr__nfet_01v8 w=24.64 l=0.25 nf=8 ad=3.5728 as=4.466 pd=26.96 ps=33.7
@@ -22,20 +25,23 @@ xmp2 d2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=1 nf=28 ad=16.24 as=17.4 pd=1
 xmpc1 n1 vpc d1 vdd sky130_fd_pr__pfet_01v8 w=112 l=0.5 nf=28 ad=16.24 as=17.4 pd=120.12 ps=128.7
 xmpc2 pg vpc d2 vdd sky130_fd_pr__pfet_01v8 w=112 l=0.5 nf=28 ad=16.24 as=17.4 pd=120.12 ps=128.7
 
-* R_B, two strings of five short segments of R_L's width (about 1.1 kohm). Half
-* of each segment is contact head, which has no temperature coefficient, so R_B
-* rises about 1.2% less than R_L from -40 to 85 C and the gain gains 0.1 dB hot,
-* where the pair and the load lose it.
-xrb1 rb rb1 vss sky130_fd_pr__res_high_po w=1.41 l=0.7
-xrb2 rb1 rb2 vss sky130_fd_pr__res_high_po w=1.41 l=0.7
-xrb3 rb2 rb3 vss sky130_fd_pr__res_high_po w=1.41 l=0.7
-xrb4 rb3 rb4 vss sky130_fd_pr__res_high_po w=1.41 l=0.7
-xrb5 rb4 vss vss sky130_fd_pr__res_high_po w=1.41 l=0.7
-xrb6 rb rb5 vss sky130_fd_pr__res_high_po w=1.41 l=0.7
-xrb7 rb5 rb6 vss sky130_fd_pr__res_high_po w=1.41 l=0.7
-xrb8 rb6 rb7 vss sky130_fd_pr__res_high_po w=1.41 l=0.7
-xrb9 rb7 rb8 vss sky130_fd_pr__res_high_po w=1.41 l=0.7
-xrb10 rb8 vss vss sky130_fd_pr__res_high_po w=1.41 l=0.7
+* R_B, strings of six and seven short segments of R_L's width in parallel
+* (about 1.2 kohm), which set I_nom at L = 0.5. Half of each segment is contact
+* head, which has no temperature coefficient, so R_B rises about 1.2% less
+* than R_L from -40 to 85 C.
+xrb1 rb rba1 vss sky130_fd_pr__res_high_po w=1.41 l=0.7
+xrb2 rba1 rba2 vss sky130_fd_pr__res_high_po w=1.41 l=0.7
+xrb3 rba2 rba3 vss sky130_fd_pr__res_high_po w=1.41 l=0.7
+xrb4 rba3 rba4 vss sky130_fd_pr__res_high_po w=1.41 l=0.7
+xrb5 rba4 rba5 vss sky130_fd_pr__res_high_po w=1.41 l=0.7
+xrb6 rba5 vss vss sky130_fd_pr__res_high_po w=1.41 l=0.7
+xrb7 rb rbb1 vss sky130_fd_pr__res_high_po w=1.41 l=0.7
+xrb8 rbb1 rbb2 vss sky130_fd_pr__res_high_po w=1.41 l=0.7
+xrb9 rbb2 rbb3 vss sky130_fd_pr__res_high_po w=1.41 l=0.7
+xrb10 rbb3 rbb4 vss sky130_fd_pr__res_high_po w=1.41 l=0.7
+xrb11 rbb4 rbb5 vss sky130_fd_pr__res_high_po w=1.41 l=0.7
+xrb12 rbb5 rbb6 vss sky130_fd_pr__res_high_po w=1.41 l=0.7
+xrb13 rbb6 vss vss sky130_fd_pr__res_high_po w=1.41 l=0.7
 
 * CASCODE BIAS
 * 10 uA from the multiplier. vnc is a diode near xmnc1's density over a drop of

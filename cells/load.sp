@@ -10,13 +10,17 @@ xrl3 on cm_s vss sky130_fd_pr__res_high_po w=1.41 l=2.0
 xrl4 on cm_s vss sky130_fd_pr__res_high_po w=1.41 l=2.0
 
 * CURRENT SOURCES
-* three 150 ohm legs a side make 50 ohm of degeneration, 0.2 V at 4 mA
+* Four 150 ohm legs a side make 37.5 ohm of degeneration. With three, the
+* PMOS ran out of gate drive at ff 85 C and 1.71 V, where the quad carries
+* 2.5 mA, and op sat 25 mV below v_cmref.
 xrs1 vdd source_p vss sky130_fd_pr__res_high_po w=5.73 l=1.36
 xrs2 vdd source_p vss sky130_fd_pr__res_high_po w=5.73 l=1.36
 xrs3 vdd source_p vss sky130_fd_pr__res_high_po w=5.73 l=1.36
-xrs4 vdd source_n vss sky130_fd_pr__res_high_po w=5.73 l=1.36
+xrs4 vdd source_p vss sky130_fd_pr__res_high_po w=5.73 l=1.36
 xrs5 vdd source_n vss sky130_fd_pr__res_high_po w=5.73 l=1.36
 xrs6 vdd source_n vss sky130_fd_pr__res_high_po w=5.73 l=1.36
+xrs7 vdd source_n vss sky130_fd_pr__res_high_po w=5.73 l=1.36
+xrs8 vdd source_n vss sky130_fd_pr__res_high_po w=5.73 l=1.36
 
 * L = 0.5 for output resistance: at 0.25 the drain resistance near 1 kohm at
 * ff 85 C set Z_out, not R_L. At 1440 um the drains put about 480 fF on op and
