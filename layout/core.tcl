@@ -11,11 +11,14 @@ set mos {
     ota_in  {type n W 4    L 2    NF 2  units 2}
     ota_mir {type p W 16   L 1    NF 2  units 2}
     ota_bias {type n W 4   L 1    NF 1  units 1}
+    sw0     {type p W 10   L 0.15 NF 2  units 1}
+    sw1     {type p W 20   L 0.15 NF 4  units 1}
+    sw2     {type p W 40   L 0.15 NF 8  units 1}
 }
 # Resistors: width, length and legs a side
 set res {
     rt   {W 5.73 L 1.36 legs 3}
-    rinj {W 1.41 L 7.47 legs 1}
+    rinj {W 1.41 L 13.3 legs 5}
     rl   {W 1.41 L 2.0  legs 2}
     rs   {W 5.73 L 1.36 legs 3}
     rlo  {W 2.85 L 0.94 legs 1}
@@ -350,7 +353,7 @@ proc label_pin {net layer x0 y0 x1 y1} {
 }
 
 # DRAW THE UNITS
-foreach name {rf tail quad pload ota_in ota_mir ota_bias} {
+foreach name {rf tail quad pload ota_in ota_mir ota_bias sw0 sw1 sw2} {
     mos_unit u_$name [dict get $mos $name]
 }
 mos_unit u_rf_dummy [dict get $mos rf] 1
@@ -366,11 +369,11 @@ foreach name {cg cc} {
 load core
 box values 0 0 0 0
 
-# a row of units centred on x = 0, bottom at y; returns its top
-proc row {y units} {
+# a row of units centred on x = centre, bottom at y; returns its top
+proc row {y units {centre 0}} {
     set width 0
     foreach {inst cell} $units {set width [expr {$width + [lindex [size $cell] 0]}]}
-    set x [expr {-$width / 2.0}]
+    set x [expr {$centre - $width / 2.0}]
     set top $y
     foreach {inst cell} $units {
         place $inst $cell $x $y
@@ -417,14 +420,27 @@ proc jumper {x w a b} {
 }
 
 # FLOORPLAN
-# bottom to top: R_T, tail, RF pair, quad with R_inj and R_LO beside it,
-# R_L, load PMOS, R_S, CMFB amplifier; m4 channels between them
+# bottom to top: R_T, tail, RF pair, R_inj with its switches, quad with R_LO
+# beside it, R_L, load PMOS, R_S, CMFB amplifier; m4 channels between them
 set y 3.0
 set top [row $y {rt r_rt}]
 set ch1 [channel $top {rfp rfn rfp.gate rfn.gate} y]
 set top [row $y {t0 u_tail t1 u_tail}]
 set top [row $top {d0 u_rf_dummy a0 u_rf b0 u_rf b1 u_rf a1 u_rf d1 u_rf_dummy}]
-set ch2 [channel $top {xp xn xp.quad xn.quad} y]
+set ch2 [channel $top {xp xn xp.inj xn.inj} y]
+
+# R_inj centred, its switches west of it with room for the xp riser between
+set yi $y
+lassign [size r_rinj] wri hri
+place inj r_rinj [expr {-$wri / 2.0}] $yi
+set wsw 0
+foreach k {0 1 2} {set wsw [expr {max($wsw, [lindex [size u_sw$k] 0])}]}
+set gap 4.0
+set xsw [expr {-$wri / 2.0 - $gap - $wsw}]
+set top $yi
+foreach k {0 1 2} {set top [row $top [list sw${k}p u_sw$k sw${k}n u_sw$k] $xsw]}
+set top [expr {max($top, $yi + $hri)}]
+set ch2b [channel $top {xp.quad xn.quad} y]
 set yq $y
 set top [row $y {q00 u_quad q01 u_quad q02 u_quad q03 u_quad}]
 set top [row $top {q10 u_quad q11 u_quad q12 u_quad q13 u_quad}]
@@ -432,9 +448,6 @@ set quad_half [expr {2 * [lindex [size u_quad] 0]}]
 lassign [size r_rlo] wlo hlo
 place lo0 r_rlo [expr {-$quad_half - 0.5 - $wlo}] [expr {$yq + ($top - $yq - $hlo) / 2.0}]
 place lo1 r_rlo [expr {$quad_half + 0.5}] [expr {$yq + ($top - $yq - $hlo) / 2.0}]
-lassign [size r_rinj] wri hri
-place inj r_rinj [expr {-$quad_half - 1.0 - $wlo - $wri}] $yq
-set top [expr {max($top, $yq + $hri)}]
 set ch3 [channel $top {lop lon v_locm op on op.load on.load} y]
 set top [row $y {rl r_rl}]
 set top [row $top {p00 u_pload p01 u_pload}]
@@ -563,7 +576,7 @@ foreach {inst f} {q11 0 q01 0.385 q12 0 q02 -0.385} {
 }
 foreach {inst f} {q10 0.77 q01 0.77 q13 -0.77 q02 -0.77} {
     lassign [dict get $quad $inst] drain gate source
-    drop $source.quad [slot $inst $f] 0.5 [pin_of $inst s] [dict get $ch2 $source.quad]
+    drop $source.quad [slot $inst $f] 0.5 [pin_of $inst s] [dict get $ch2b $source.quad]
 }
 
 # LO gate resistors, mirrored on either side of the quad
@@ -574,19 +587,63 @@ foreach {inst net side} {lo0 lop 1 lo1 lon -1} {
     drop v_locm [expr {[mid $t] + $side * 0.6}] 0.5 $t [dict get $ch3 v_locm]
 }
 
-# injection resistors from vdd
-vdd_line [pin_of inj top1] -1
-bridge [pin_of inj top1] [pin_of inj top2]
-foreach {i net} {1 xp 2 xn} {
-    set t [pin_of inj bot$i]
-    drop $net.quad [mid $t] 0.5 $t [dict get $ch2 $net.quad]
+# INJECTION LEGS
+# Legs west to east: trim0 p p, trim2 p n, trim1 p n, trim2 n p, trim0 n n.
+# Trim2 is common centroid, trim1 and trim0 are mirrored. Each trim0 pair is
+# joined at the top, with its outer leg from the switch.
+# drain tracks across each switch row
+set chi {}
+foreach k {0 1 2} {
+    set yc [expr {[top_of sw${k}p] - [lindex [size u_sw$k] 1] / 2.0}]
+    dict set chi s${k}p [list [expr {$yc - 0.5}] $yc]
+    dict set chi s${k}n [list [expr {$yc + 1.2}] [expr {$yc + 1.7}]]
 }
-# As at the RF input, the drains take the lower tracks and the quad and R_inj
-# the upper ones, joined beyond the drops.
-set x [expr {-[beyond $ch2]}]
-riser $x {xp xp.quad} $ch2 [lindex [dict get $ch2 xp] 0]
-riser [expr {$x - 0.8}] {xn xn.quad} $ch2 [lindex [dict get $ch2 xn] 0]
+foreach {outer inner side} {1 2 p 10 9 n} {
+    bridge [pin_of inj top$outer] [pin_of inj top$inner]
+    set t [pin_of inj bot$outer]
+    drop s0$side [mid $t] 0.5 $t [dict get $chi s0$side]
+    set t [pin_of inj bot$inner]
+    drop x$side.inj [mid $t] 0.5 $t [dict get $ch2 x$side.inj]
+}
+foreach {i k side} {3 2 p 4 2 n 5 1 p 6 1 n 7 2 n 8 2 p} {
+    set t [pin_of inj top$i]
+    drop s$k$side [mid $t] 0.5 $t [dict get $chi s$k$side]
+    set t [pin_of inj bot$i]
+    drop x$side.inj [mid $t] 0.5 $t [dict get $ch2 x$side.inj]
+}
+
+# SWITCHES
+# One row for each trim bit, p west and n east of the group's centre line. The
+# gates leave west on m2. The ring tie, which lies too close to the gate line
+# for a rail via, is jumped to the source line inside each unit.
+foreach k {0 1 2} {
+    foreach side {p n} sign {-1 1} {
+        set inst sw$k$side
+        drop s$k$side [slot $inst [expr {-$sign * 0.5}]] 0.5 [pin_of $inst d] [dict get $chi s$k$side]
+        set x [slot $inst [expr {$sign * 0.5}]]
+        lassign [pin_of $inst tie] tx0 tx1 ty0 ty1
+        set ty1 [expr {$ty1 + 0.2}]
+        paintbox m2 [expr {$x - 0.25}] $ty0 [expr {$x + 0.25}] $ty1
+        jumper $x 0.5 [list $tx0 $tx1 $ty0 $ty1] [pin_of $inst s]
+    }
+    vdd_line [pin_of sw${k}n s] -1
+    lassign [pin_of sw${k}n g] x0 x1 y0 y1
+    paintbox m2 [expr {-$xedge}] $y0 $x1 $y1
+    label_pin trim${k}_n m2 [expr {-$xedge}] $y0 [expr {1 - $xedge}] $y1
+}
+
+# XP AND XN
+# The drains take the lower tracks of the channel below R_inj and R_inj the
+# upper ones, and the quad has its own channel above. A riser on each side
+# joins the three. The xp riser stands between R_inj and the switches and the
+# xn riser beyond the drains. The drains' xp track spans the outer RF units
+# anyway, so this evens the two routes.
+set joined [dict merge $ch2 $ch2b]
+riser [expr {-$wri / 2.0 - 0.75}] {xp xp.inj xp.quad} $joined [lindex [dict get $ch2 xp] 0]
+riser [beyond $ch2] {xn xn.inj xn.quad} $joined [lindex [dict get $ch2 xn] 0]
 buses $ch2
+buses $ch2b
+buses $chi
 
 # LOAD RESISTORS
 # Legs interleaved op on on op, repeated. R_L and the load PMOS take op and on
@@ -703,7 +760,7 @@ edge_pin on $ch3 1
 label_pin vdd m3 [expr {-$xdd - $rail / 2.0}] [expr {$ytop - 2.0}] [expr {-$xdd + $rail / 2.0}] $ytop
 label_pin vss m3 [expr {-$xss - $rail / 2.0}] [expr {$ytop - 2.0}] [expr {-$xss + $rail / 2.0}] $ytop
 
-foreach net {rfp rfn lop lon} {puts [format "route %s %.2f um" $net [dict get $length $net]]}
+foreach net {rfp rfn lop lon xp xn} {puts [format "route %s %.2f um" $net [dict get $length $net]]}
 select top cell
 set saved [lindex [units] 0]
 units microns

@@ -50,7 +50,7 @@ build/layout/core.gds. The RF pair is interdigitated ABBA with dummies, the quad
 is a common-centroid 2x2 of unit pairs, R_T, R_inj, R_L and R_S are interleaved
 arrays with dummy ends, and the load PMOS and CMFB inputs are common centroid. RF
 and LO routes are mirrored about the centre line at equal lengths (163.3 um for
-rfp and rfn, 90.3 um for lop and lon). The core is 101.1 x 164.7 um.
+rfp and rfn, 87.6 um for lop and lon). The core is 96.0 x 190.4 um.
 
 ![drawn core](doc/core_layout.png)
 
