@@ -20,7 +20,7 @@ set res {
     rt   {W 5.73 L 1.36 legs 3}
     rinj {W 1.41 L 13.3 legs 5}
     rl   {W 1.41 L 2.0  legs 2}
-    rs   {W 5.73 L 1.36 legs 3}
+    rs   {W 5.73 L 1.36 legs 4}
     rlo  {W 2.85 L 0.94 legs 1}
 }
 set mim {
@@ -683,10 +683,29 @@ foreach {inst side} {p00 1 p01 -1 p10 1 p11 -1} {
 
 # DEGENERATION
 set legs [expr {2 * [dict get $res rs legs]}]
+# A leg's drop crosses the other net's track and runs beside the PMOS source
+# drops and the pgate and cm_s risers, so it moves along its pad until it
+# clears all of them.
+proc clear_of {x w others} {
+    foreach {x0 x1} $others {
+        if {$x + $w / 2.0 + 0.4 > $x0 && $x - $w / 2.0 - 0.4 < $x1} {return 0}
+    }
+    return 1
+}
 for {set i 1} {$i <= $legs} {incr i} {
     set net [expr {$i % 2 ? "source_p" : "source_n"}]
+    set other [expr {$i % 2 ? "source_n" : "source_p"}]
     set t [pin_of rs bot$i]
-    drop $net [mid $t] 1.0 $t [dict get $ch4 $net]
+    set room [expr {([lindex $t 1] - [lindex $t 0]) / 2.0 - 0.6}]
+    set x [mid $t]
+    foreach shift {0 0.5 -0.5 1.0 -1.0 1.5 -1.5 2.0 -2.0} {
+        set others [concat [dict get $spans $other] [dict get $spans $net] [dict get $spans pgate] [dict get $spans cm_s]]
+        if {abs($shift) <= $room && [clear_of [expr {[mid $t] + $shift}] 1.0 $others]} {
+            set x [expr {[mid $t] + $shift}]
+            break
+        }
+    }
+    drop $net $x 1.0 $t [dict get $ch4 $net]
 }
 vdd_line [pin_of rs top1] -1
 vdd_line [pin_of rs top$legs] 1
