@@ -1,4 +1,4 @@
-GAYMIX operating point with the LO running, at codes 3, 0 and 7
+GAYMIX operating point with the LO running, at codes 3, 0 and 7, and with the LO 1 dB up
 .include ../cells/core.sp
 .include ../cells/gaymix.sp
 .include match/t_match.sp
@@ -6,6 +6,7 @@ GAYMIX operating point with the LO running, at codes 3, 0 and 7
 
 .param code=3
 .param prf_dbm=-22
+.param lo_amp=0.4472
 .param vemf={sqrt(8*100*1e-3*pow(10, prf_dbm/10))}
 .param bit2={floor(code/4)} bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
 
@@ -20,8 +21,8 @@ rsrfn srfn portn 50
 xtm portp portn rfp rfn t_match
 
 * LO, 0 dBm available
-vlop slop 0 sin(0 0.4472 3.696g)
-vlon slon 0 sin(0 -0.4472 3.696g)
+vlop slop 0 sin(0 {lo_amp} 3.696g)
+vlon slon 0 sin(0 {-lo_amp} 3.696g)
 rslop slop lop_s 50
 rslon slon lon_s 50
 xlm lop_s lon_s lop lon l_match
@@ -54,27 +55,47 @@ vrsref rsref 0 dc 0.1
 xrsref1 rsref 0 0 sky130_fd_pr__res_high_po w=5.73 l=1.36
 xrsref2 rsref 0 0 sky130_fd_pr__res_high_po w=5.73 l=1.36
 xrsref3 rsref 0 0 sky130_fd_pr__res_high_po w=5.73 l=1.36
+xrsref4 rsref 0 0 sky130_fd_pr__res_high_po w=5.73 l=1.36
+
+* LOAD PMOS REPLICAS
+* A copy of each load PMOS, with its gate, source and drain held at the drawn
+* device's voltages, gives the saturation voltage that the extraction cannot.
+esatg_p satg_p 0 xdut.xcore.xload_pgate 0 1
+esats_p sats_p 0 xdut.xcore.xload_source_p 0 1
+esatd_p satd_p 0 xdut.op 0 1
+xsat_p satd_p satg_p sats_p vdd sky130_fd_pr__pfet_01v8 w=960 l=0.5 nf=48 ad=139.2 as=145 pd=973.92 ps=1014.5
+esatg_n satg_n 0 xdut.xcore.xload_pgate 0 1
+esats_n sats_n 0 xdut.xcore.xload_source_n 0 1
+esatd_n satd_n 0 xdut.on 0 1
+xsat_n satd_n satg_n sats_n vdd sky130_fd_pr__pfet_01v8 w=960 l=0.5 nf=48 ad=139.2 as=145 pd=973.92 ps=1014.5
 
 * Eleven IF periods of settling, for the common-mode loop and the bias lines. The
 * RF tone is at -22 dBm so that the IF swing is counted.
 .param tsettle=41.667n tstop={tsettle+4*3.78788n}
 .param tstep_max=2p
 .tran 1p {tstop} 0 {tstep_max}
-.save v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair_tail) v(xdut.xcore.xload_source_p) v(xdut.xcore.xload_source_n) v(ifp) v(ifn) v(vdd) i(vrsref)
+.save v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair_tail) v(xdut.xcore.xload_source_p) v(xdut.xcore.xload_source_n) v(ifp) v(ifn) v(vdd) i(vrsref) v(xdut.v_cmref) v(xdut.xcore.xload_pgate) v(xdut.xcore.xload_tail) @m.xsat_p.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_n.msky130_fd_pr__pfet_01v8[vdsat]
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 run
-wrdata op_code3.txt v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair_tail) v(xdut.xcore.xload_source_p) v(xdut.xcore.xload_source_n) v(ifp) v(ifn) v(vdd) i(vrsref)
+wrdata op_code3.txt v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair_tail) v(xdut.xcore.xload_source_p) v(xdut.xcore.xload_source_n) v(ifp) v(ifn) v(vdd) i(vrsref) v(xdut.v_cmref) v(xdut.xcore.xload_pgate) v(xdut.xcore.xload_tail) @m.xsat_p.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_n.msky130_fd_pr__pfet_01v8[vdsat]
 alterparam code=0
 reset
 run
-wrdata op_code0.txt v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair_tail) v(xdut.xcore.xload_source_p) v(xdut.xcore.xload_source_n) v(ifp) v(ifn) v(vdd) i(vrsref)
+wrdata op_code0.txt v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair_tail) v(xdut.xcore.xload_source_p) v(xdut.xcore.xload_source_n) v(ifp) v(ifn) v(vdd) i(vrsref) v(xdut.v_cmref) v(xdut.xcore.xload_pgate) v(xdut.xcore.xload_tail) @m.xsat_p.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_n.msky130_fd_pr__pfet_01v8[vdsat]
 alterparam code=7
 reset
 run
-wrdata op_code7.txt v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair_tail) v(xdut.xcore.xload_source_p) v(xdut.xcore.xload_source_n) v(ifp) v(ifn) v(vdd) i(vrsref)
+wrdata op_code7.txt v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair_tail) v(xdut.xcore.xload_source_p) v(xdut.xcore.xload_source_n) v(ifp) v(ifn) v(vdd) i(vrsref) v(xdut.v_cmref) v(xdut.xcore.xload_pgate) v(xdut.xcore.xload_tail) @m.xsat_p.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_n.msky130_fd_pr__pfet_01v8[vdsat]
+
+* LO 1 DB UP, CODE 3
+alterparam code=3
+alterparam lo_amp=0.5018
+reset
+run
+wrdata op_code3_lo1db.txt v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair_tail) v(xdut.xcore.xload_source_p) v(xdut.xcore.xload_source_n) v(ifp) v(ifn) v(vdd) i(vrsref) v(xdut.v_cmref) v(xdut.xcore.xload_pgate) v(xdut.xcore.xload_tail) @m.xsat_p.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_n.msky130_fd_pr__pfet_01v8[vdsat]
 .endc
 .end

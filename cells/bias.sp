@@ -3,13 +3,13 @@
 
 * BETA MULTIPLIER
 * At L = 0.5 the multiplier runs at a higher inversion level than the RF
-* pair, which gives the pair's gm a small positive temperature coefficient
-* that offsets what the pair and the load lose hot; at the pair's L of 0.25
-* the gain fell 0.39 dB from -40 to 85 C at tt (schematic), and at 0.5 it
-* moves 0.04 dB. Both NMOS sit under cascodes at the same Vds, near 0.3 V, so
-* neither DIBL nor the supply moves the current; uncascoded, it rose 6% from
-* 1.71 to 1.89 V. The branches run 70 uA on two fingers of xmn1, whose area
-* sets the untrimmed gain mismatch.
+* pair, which gives the pair's gm a small positive temperature coefficient.
+* It offsets what the pair, the load and the drawn core's capacitance lose
+* hot: at the pair's L of 0.25 the trimmed gain of the drawn core fell 0.73 dB
+* from -40 to 85 C at tt, and at 0.5 it falls 0.37 dB. Both NMOS sit under cascodes at the same Vds, near
+* 0.3 V, so neither DIBL nor the supply moves the current; uncascoded, it rose
+* 6% from 1.71 to 1.89 V. The branches run 70 uA on two fingers of xmn1, whose
+* area sets the untrimmed gain mismatch.
 xmn1 s1 n1 vss vss sky130_fd_pr__nfet_01v8 w=6.16 l=0.5 nf=2 ad=0.8932 as=1.7864 pd=6.74 ps=13.48
 * K = 4 in fingers of xmn1
 xmn2 s2 n1 rb vss sky130_fd_pr__nfet_01v8 w=24.64 l=0.5 nf=8 ad=3.5728 as=4.466 pd=26.96 ps=33.7
@@ -133,11 +133,12 @@ xmqr v_locm v_locm xr vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=
 * M1's Vds stand-in, about 0.27 V
 xrx xr tr vss sky130_fd_pr__res_high_po w=1.41 l=37.1
 * The drops above grow with I_B R (0.75 to 1.2 times over temperature), which
-* puts v_locm near 1.52 V at ss 85 C. This diode takes part of xrx's current
-* once xr nears 0.56 V, so the LO gate peak stays under 1.95 V there. It is kept
-* weak because a stronger one also held v_locm down at ff 85 C, where the pair
-* needs the room.
-xmcx xr xr vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* puts v_locm near 1.5 V at ss 85 C. This diode takes part of xrx's current
+* once xr nears 0.56 V, so the LO gate peak stays under 1.95 V there with the
+* LO 1 dB above 0 dBm. At half this width the peak reached 1.96 V; a much
+* stronger diode also holds v_locm down at ff 85 C, where the pair needs the
+* room.
+xmcx xr xr vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * DECOUPLING
 xcc v_cmref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10

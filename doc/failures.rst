@@ -218,3 +218,68 @@ the rows 24.4 minutes and the faults 11.4. signoff reruns a fault's row at every
 corner two at a time, and the P1dB fault's row is the model bench, about four
 minutes a corner. The fault, already a listed miss, now runs with --release
 only, and the next clean-clone run took 27.1 minutes (6dc8ede).
+
+Injection legs sized from a held operating point
+------------------------------------------------
+
+The first switched injection legs used units of w=1.41 l=10 sized from an
+operating point with the LO held at its common mode, where V(xp) sits at 0.53 V.
+With the LO running V(xp) averages 0.72 V, and each trim step injected 0.196 mA
+a side against the pair's 0.152 mA, so the quad current fell from 1.37 to
+1.12 mA between codes 0 and 6 at tt and the upper steps shrank to 0.19 dB
+(scratch transients on the schematic). The units are now l=13.3, sized from the
+mean currents of the running transient, and the quad current holds within
+0.02 mA over the codes at tt.
+
+A base injection leg starved the quad at ss -40 C
+-------------------------------------------------
+
+An always-on leg of 0.15 mA beside the trim legs left 0.93 mA in the quad at
+ss_cold code 3 against the 0.9 mA row (scratch transients, schematic). Code 0 now
+injects nothing.
+
+Bias variants that broke the pair's headroom
+--------------------------------------------
+
+To give the pair's gm a positive temperature coefficient, the multiplier NMOS
+were lengthened. At L = 1 with R_B doubled the current fell to a quarter and the
+gain collapsed; at L = 0.5 to 1 with R_B unchanged the tail rose to 6.4 to 12 mA
+at tt and the pair ran out of Vds hot (``make drift``-style runs on the
+schematic, scratch). The current is not square-law here, so R_B was set by
+trial: strings of six and seven segments put the tail at 4.10 mA at L = 0.5.
+
+Load PMOS out of gate drive at ff 85 C and 1.71 V
+-------------------------------------------------
+
+With the new bias the quad carries 2.5 mA at ff_hot and 1.71 V, and op sat 26 to
+38 mV below v_cmref at codes 3 to 7 with 50 ohm of degeneration: the PMOS needed
+1.08 V of Vsg and the CMFB amplifier's output pushed its input device into
+triode (scratch transients and an operating point, schematic). Four 150 ohm
+legs a side (37.5 ohm) bring op within 7 to 11 mV of v_cmref in the held
+operating point there.
+
+Fourth degeneration leg shorted source_p to source_n
+----------------------------------------------------
+
+With four R_S legs a side, one leg's m3 drop to its track landed on a PMOS
+source drop of the other net, which crosses the same channel, and LVS found one
+net too few. Moved clear of those drops, one leg then sat under 0.3 um from the
+pgate riser (m3.2 in KLayout and Magic). Each leg's drop now moves along its pad
+until it clears the other net's drops, its own net's and the pgate and cm_s
+risers (``signoff run signoff/core.toml --only drc,lvs``: both pass).
+
+A steeper multiplier starved the quad at ss -40 C and 1.89 V
+------------------------------------------------------------
+
+The multiplier at L = 0.6 with two strings of seven segments held the drawn
+core's gain at tt within +0.04 and -0.17 dB from -40 to 85 C (mixer bench,
+extracted core), against +0.15 and -0.22 dB at L = 0.5. Its current falls
+further when cold, and the quad current at ss_cold and 1.89 V fell to 0.85 mA
+against the 0.9 mA row (op bench, extracted core). L = 0.5 was kept.
+
+LO gate peak with the LO 1 dB up
+--------------------------------
+
+With the LO at +1 dBm the highest quad gate reached 1.964 V at ss_hot and
+1.89 V (op bench, extracted core). The v_locm clamp diode is now 12 um instead
+of 6 um.

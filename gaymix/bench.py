@@ -57,17 +57,18 @@ def mixer_figures(folder):
 
 OP_PROBES = ["v(lop)", "v(lon)", "v(xdut.op)", "v(xdut.on)", "v(xdut.xcore.xp)", "v(xdut.xcore.xn)",
              "v(xdut.xcore.xpair_tail)", "v(xdut.xcore.xload_source_p)", "v(xdut.xcore.xload_source_n)",
-             "v(ifp)", "v(ifn)", "v(vdd)", "i(vrsref)"]
+             "v(ifp)", "v(ifn)", "v(vdd)", "i(vrsref)", "v(xdut.v_cmref)", "v(xdut.xcore.xload_pgate)",
+             "v(xdut.xcore.xload_tail)"] + [f"@m.xsat_{side}.msky130_fd_pr__pfet_01v8[vdsat]" for side in "pn"]
 REPLICA_VOLTS = 0.1  # across the bench's copy of the degeneration legs
 QUAD_DEVICES = [f"@m.xdut.xcore.xquad.xm{index}.msky130_fd_pr__nfet_01v8[id]" for index in (3, 4, 5, 6)]
 RF_PEAK_MA = 0.44  # RF current peak a side at -22 dBm: 25 mS times 17.7 mV at each gate
 
 
 def op_figures(folder):
-    """The node budget with the LO running at codes 3 and 7, the quad current at code 0 too."""
+    """The node budget with the LO running at codes 3 and 7, the quad current at code 0, the gate peak 1 dB up."""
     figures = {}
-    for code in (3, 0, 7):
-        table = read_table(folder / f"op_code{code}.txt", OP_PROBES)
+    for run, suffix in (("code3", ""), ("code0", "_code0"), ("code7", "_code7"), ("code3_lo1db", "_lo1db")):
+        table = read_table(folder / f"op_{run}.txt", OP_PROBES)
         time = table["time"]
         start, stop = _last_window(time)
 
@@ -77,15 +78,18 @@ def op_figures(folder):
         def mean(values):
             return measure.average(time, values, start, stop)
 
+        if suffix == "_lo1db":
+            figures["gate_max_lo1db_v"] = measure.maximum(time, np.maximum(table["v(lop)"], table["v(lon)"]), start, stop)
+            continue
+
         # quad current a side from the drop across the PMOS degeneration
         replica_amps = -mean(table["i(vrsref)"])
         if not replica_amps > 0:
             raise BenchError(f"the degeneration replica carries {replica_amps:g} A")
         ohms = REPLICA_VOLTS / replica_amps
         sides = [mean(table["v(vdd)"] - table[f"v(xdut.xcore.xload_source_{side})"]) / ohms for side in "pn"]
-        suffix = "" if code == 3 else f"_code{code}"
         figures[f"quad_ma{suffix}"] = 1e3 * min(sides)
-        if code == 0:
+        if suffix == "_code0":
             continue
 
         op, on = table["v(xdut.op)"], table["v(xdut.on)"]
@@ -104,6 +108,14 @@ def op_figures(folder):
         figures[f"if_dc_v{suffix}"] = min(mean(table["v(ifp)"]), mean(table["v(ifn)"]))
         figures[f"xp_mean_v{suffix}"] = mean(xp)
         figures[f"op_mean_v{suffix}"] = mean(op)
+
+        # CMFB range: op and on against v_cmref, the load PMOS above its knee, the OTA output above its tail
+        reference = mean(table["v(xdut.v_cmref)"])
+        figures[f"cmfb_offset_mv{suffix}"] = 1e3 * max(abs(mean(op) - reference), abs(mean(on) - reference))
+        margins = [table[f"v(xdut.xcore.xload_source_{side})"] - drain
+                   - np.abs(table[f"@m.xsat_{side}.msky130_fd_pr__pfet_01v8[vdsat]"]) for side, drain in (("p", op), ("n", on))]
+        figures[f"pmos_saturation_v{suffix}"] = lowest(np.minimum(*margins))
+        figures[f"cmfb_drive_v{suffix}"] = lowest(table["v(xdut.xcore.xload_pgate)"] - table["v(xdut.xcore.xload_tail)"])
     return figures
 
 

@@ -112,28 +112,37 @@ def test_noise_figures_need_the_if_point(tmp_path):
         bench.noise_figures(tmp_path)
 
 
-DEGENERATION_OHMS = 50.0
+DEGENERATION_OHMS = 37.5
 
 
-def op_file(path, code, quad_amps, unequal=0.0):
+def op_file(path, code, quad_amps, unequal=0.0, lo_peak=0.45, vdsat=(0.2, 0.25), reference=1.29):
     time = grid()
-    lo = 0.45 * np.sin(2 * np.pi * tone.LO_HZ * time)
+    lo = lo_peak * np.sin(2 * np.pi * tone.LO_HZ * time)
     lop, lon = 1.4 + lo, 1.4 - lo
-    xp = 0.6 + 0.2 * np.abs(lo) / 0.45
+    xp = 0.6 + 0.2 * np.abs(lo) / lo_peak
     flat = np.full_like(time, 1.0)
     columns = {"v(lop)": lop, "v(lon)": lon, "v(xdut.op)": 1.3 * flat, "v(xdut.on)": 1.25 * flat,
                "v(xdut.xcore.xp)": xp, "v(xdut.xcore.xn)": xp - 0.01, "v(xdut.xcore.xpair_tail)": 0.3 + 0.6 * np.abs(lo),
                "v(xdut.xcore.xload_source_p)": (1.71 - (quad_amps + unequal) * DEGENERATION_OHMS) * flat,
                "v(xdut.xcore.xload_source_n)": (1.71 - quad_amps * DEGENERATION_OHMS) * flat,
                "v(ifp)": 0.45 * flat, "v(ifn)": 0.42 * flat, "v(vdd)": 1.71 * flat,
-               "i(vrsref)": -bench.REPLICA_VOLTS / DEGENERATION_OHMS * flat}
+               "i(vrsref)": -bench.REPLICA_VOLTS / DEGENERATION_OHMS * flat,
+               "v(xdut.v_cmref)": reference * flat, "v(xdut.xcore.xload_pgate)": 0.55 * flat,
+               "v(xdut.xcore.xload_tail)": 0.3 + 0.01 * np.sin(2 * np.pi * tone.IF_HZ * time),
+               "@m.xsat_p.msky130_fd_pr__pfet_01v8[vdsat]": -vdsat[0] * flat,
+               "@m.xsat_n.msky130_fd_pr__pfet_01v8[vdsat]": -vdsat[1] * flat}
     write(path, time, columns)
 
 
+def op_runs(folder, unequal=0.0, **keywords):
+    op_file(folder / "op_code3.txt", 3, 1.5e-3, unequal, **keywords)
+    op_file(folder / "op_code0.txt", 0, 0.8e-3, unequal, **keywords)
+    op_file(folder / "op_code7.txt", 7, 2.0e-3, unequal, **keywords)
+    op_file(folder / "op_code3_lo1db.txt", 3, 1.5e-3, unequal, lo_peak=0.505)
+
+
 def test_op_figures_known_budget(tmp_path):
-    op_file(tmp_path / "op_code3.txt", 3, 1.5e-3)
-    op_file(tmp_path / "op_code0.txt", 0, 0.8e-3)
-    op_file(tmp_path / "op_code7.txt", 7, 2.0e-3)
+    op_runs(tmp_path)
     figures = bench.op_figures(tmp_path)
     assert figures["quad_ma"] == pytest.approx(1.5, rel=1e-6)
     assert figures["quad_ma_code0"] == pytest.approx(0.8, rel=1e-6)
@@ -147,18 +156,35 @@ def test_op_figures_known_budget(tmp_path):
     assert figures["gate_max_v"] == pytest.approx(1.85, abs=1e-4)
     assert figures["pmos_v"] == pytest.approx(1.71 - 1.3, abs=1e-9)
     assert figures["if_dc_v"] == pytest.approx(0.42, abs=1e-9)
+    assert figures["gate_max_lo1db_v"] == pytest.approx(1.905, abs=1e-4)
+    # op at 1.30 V and on at 1.25 V about a 1.29 V reference: on is 40 mV off
+    assert figures["cmfb_offset_mv_code7"] == pytest.approx(40.0, abs=1e-6)
+    # source 1.71 - 2 mA x 37.5 ohm, less the drain, less the larger Vdsat of the n side
+    assert figures["pmos_saturation_v_code7"] == pytest.approx(1.71 - 0.075 - 1.25 - 0.25, abs=1e-6)
+    assert figures["cmfb_drive_v_code7"] == pytest.approx(0.55 - 0.31, abs=1e-3)
+
+
+@pytest.mark.parametrize("vdsat, worse", [((0.2, 0.3), "n"), ((0.3, 0.2), "p")])
+def test_op_pmos_saturation_takes_the_worse_side(tmp_path, vdsat, worse):
+    op_runs(tmp_path, vdsat=vdsat)
+    drain = 1.25 if worse == "n" else 1.3
+    assert bench.op_figures(tmp_path)["pmos_saturation_v"] == pytest.approx(1.71 - 0.05625 - drain - 0.3, abs=1e-6)
+
+
+@pytest.mark.parametrize("reference, offset", [(1.20, 100.0), (1.35, 100.0), (1.275, 25.0)])
+def test_op_cmfb_offset_takes_the_farther_output(tmp_path, reference, offset):
+    op_runs(tmp_path, reference=reference)
+    assert bench.op_figures(tmp_path)["cmfb_offset_mv"] == pytest.approx(offset, abs=1e-6)
 
 
 @pytest.mark.parametrize("unequal, low", [(0.2e-3, 1.5), (-0.2e-3, 1.3)])
 def test_op_quad_current_takes_the_lower_side(tmp_path, unequal, low):
-    for code in (3, 0, 7):
-        op_file(tmp_path / f"op_code{code}.txt", code, 1.5e-3, unequal)
+    op_runs(tmp_path, unequal)
     assert bench.op_figures(tmp_path)["quad_ma"] == pytest.approx(low, rel=1e-6)
 
 
 def test_op_figures_need_the_replica(tmp_path):
-    for code in (3, 0, 7):
-        op_file(tmp_path / f"op_code{code}.txt", code, 1.5e-3)
+    op_runs(tmp_path)
     text = (tmp_path / "op_code3.txt").read_text().replace("i(vrsref)", "i(vother)")
     (tmp_path / "op_code3.txt").write_text(text)
     with pytest.raises(WaveformError, match="vrsref"):
