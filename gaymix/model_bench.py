@@ -10,7 +10,7 @@ from gaymix import model, tone
 from gaymix.deck import (ROOT, SimulationError, corner_header, deck_body, mixer_body, mixer_settle_s, run_table,
                          signoff_environment)
 from gaymix.gain import conversion_gain_db
-from gaymix.trim import bisect_code
+from gaymix.trim import walk_code
 from gaymix.trim_bench import NOMINAL_GAIN_DB, TRIM_TEMP, TRIM_VDD, mixer_gain
 
 CONVERSION_DECK = ROOT / "benches" / "model" / "conversion.sp"
@@ -120,7 +120,7 @@ def main():
     corner_blocks = trim_blocks if same else Blocks(folder, at_corner, netlist, "corner")
 
     # Trim at 27 C and 1.8 V on the model's gain
-    search = bisect_code(lambda code: trim_blocks.line_up(code).gain_db, NOMINAL_GAIN_DB)
+    search = walk_code(lambda code: trim_blocks.line_up(code).gain_db, NOMINAL_GAIN_DB)
     code = search.code
 
     # Line-up at the corner

@@ -13,12 +13,14 @@ class TrimResult:
     tried: dict = field(default_factory=dict)  # code -> gain in dB, every code evaluated
 
 
-def bisect_code(gain_of, target, low=0, high=7):
-    """Code whose gain is nearest target, by bisection over a gain that rises with code."""
+def walk_code(gain_of, target, start=3, low=0, high=7):
+    """Code whose gain, rising with code, is nearest target (ties to the lower code), walking from start toward it."""
     if not math.isfinite(target):
         raise TrimError(f"target must be finite, got {target}")
     if int(low) != low or int(high) != high or low > high:
         raise TrimError(f"bad code range {low}..{high}")
+    if int(start) != start or not low <= start <= high:
+        raise TrimError(f"start code {start} is not in {low}..{high}")
     tried = {}
 
     def evaluate(code):
@@ -35,17 +37,16 @@ def bisect_code(gain_of, target, low=0, high=7):
                     )
         return tried[code]
 
-    # First code reaching target
-    lower, upper = int(low), int(high)
-    while lower < upper:
-        middle = (lower + upper) // 2
-        if evaluate(middle) < target:
-            lower = middle + 1
-        else:
-            upper = middle
+    # First code reaching target, or the highest code
+    code = int(start)
+    if evaluate(code) < target:
+        while code < high and evaluate(code) < target:
+            code += 1
+    else:
+        while code > low and evaluate(code - 1) >= target:
+            code -= 1
 
     # Nearer of it and the code below, ties to the lower
-    code = lower
     if code > low and abs(evaluate(code - 1) - target) <= abs(evaluate(code) - target):
         code -= 1
     return TrimResult(code, evaluate(code), tried)

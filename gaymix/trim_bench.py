@@ -6,7 +6,7 @@ from gaymix import tone
 from gaymix.bench import KEPT_PERIODS
 from gaymix.deck import corner_header, mixer_body, run_table, signoff_environment
 from gaymix.gain import conversion_gain_db
-from gaymix.trim import bisect_code
+from gaymix.trim import walk_code
 
 # Gain at tt, 1.8 V, 27 C and code 3 with the extracted core, from the mixer bench (`make`)
 NOMINAL_GAIN_DB = 8.896
@@ -33,7 +33,7 @@ def main():
         return mixer_gain(folder, header, netlist, code, at_vdd, at_temp)
 
     # Search at 27 C and 1.8 V
-    search = bisect_code(gain_of, NOMINAL_GAIN_DB)
+    search = walk_code(gain_of, NOMINAL_GAIN_DB)
     for code, gain in sorted(search.tried.items()):
         print(f"search_code{code}_db = {gain:.6g}")
 
