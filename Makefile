@@ -5,14 +5,14 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 .PHONY: layout mixer test codes levels compression two-tone level-sweep step tian cm-step quad-gaps drift bias crossings noise budget cmfb-taps model model-codes plots area if-offset s11-band if-response temperature lock clean
 
+# Mixer bench at the typical corner, on the drawn core: gain at codes 3 and 7, supply current
+mixer: layout
+	signoff sim signoff/gaymix.toml mixer --corner tt
+
 # Core layout: build/layout/core.mag and core.gds
 layout:
 	$(MAGIC) layout/core.tcl </dev/null
 	test -s build/layout/core.gds
-
-# Mixer bench at the typical corner: gain at codes 3 and 7, supply current
-mixer:
-	signoff sim signoff/gaymix.toml mixer --corner tt
 
 # What CI runs: unit tests, the layout, then every sign-off configuration, then the open items
 test:
@@ -70,11 +70,15 @@ s11-band: ABOUT = S11 at 3.168, 3.300, 3.432, 3.564 and 3.696 GHz, worse LO stat
 if-response: BENCH = if_response --corner tt
 if-response: ABOUT = conversion gain at IF from 66 to 528 MHz in 66 MHz steps, RF at 3.696 GHz less the IF, tt, code 3
 
-codes levels step compression two-tone level-sweep tian cm-step quad-gaps drift bias s11-band if-response:
+# Records on the drawn core, then on the schematic core
+codes levels step compression two-tone level-sweep tian cm-step s11-band if-response: layout
+	$(RECORD)
+
+quad-gaps drift bias:
 	$(RECORD)
 
 # Untrimmed IF offset over mismatch samples, with their mean and standard deviation
-if-offset:
+if-offset: layout
 	@mkdir -p runs; set -o pipefail; \
 	{ echo "# made by make $@: DC offset ifp - ifn, LO running, RF idle, code 3, 10 mismatch samples at tt, extracted core"; \
 	  signoff sim signoff/gaymix.toml if_offset --corner tt --samples 10 -j 2 --out build/if_offset && \
@@ -89,7 +93,7 @@ area: layout
 # Shortest bench of each block at the crossings of the ranges, one run a corner.
 # The trim rows' supply sweep is held to the corners' 1.71 V.
 CROSSING_BENCHES = startup stability mixer op s11 trim
-crossings:
+crossings: layout
 	@mkdir -p runs; set -o pipefail; \
 	{ echo "# made by make $@: $(CROSSING_BENCHES) at ss_cold_res_low and ff_hot_res_high, 1.71 V, extracted core"; \
 	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold_res_low,ff_hot_res_high \
@@ -120,7 +124,7 @@ model: BENCH = model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3
 model: ABOUT = model bench at every corner (block runs, the fit, the whole-mixer level sweep)
 model-codes: BENCH = model_codes --corner tt,ss_cold,ff_hot --at temp=27 --at vdd=1.8 -j 3
 model-codes: ABOUT = model and one whole-mixer transient at codes 0, 3 and 7, 27 C and 1.8 V
-model model-codes:
+model model-codes: layout
 	$(RECORD)
 
 # Datasheet curves and rows table, from the records in runs/ and the last sign-off run
@@ -131,7 +135,7 @@ plots:
 # Trimmed gain over temperature at both supply ends, code picked at 27 C and 1.8 V.
 # ss and ff run at three temperatures, since all five at every corner would take
 # about 80 minutes of one core.
-temperature:
+temperature: layout
 	@mkdir -p runs; set -o pipefail; \
 	{ echo "# made by make $@: trimmed gain at 1.71 and 1.89 V, tt at -40, 0, 27, 55 and 85 C, ss_cold and ff_hot (their process, res and cap) at -40, 27 and 85 C, extracted core"; \
 	  signoff sim signoff/gaymix.toml trim --corner tt --at temp=-40,0,27,55,85 --at vdd=1.71,1.89 \

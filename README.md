@@ -149,7 +149,7 @@ say schematic:
 
 ## Commands
 
-    make          # mixer bench at the typical corner: gain at codes 3 and 7, supply current
+    make          # the core's layout, then the mixer bench at the typical corner: gain at codes 3 and 7, supply current
     make test     # unit tests, then signoff run on every configuration in signoff/, then the open items
 
     make layout   # the core's GDS under build/layout
@@ -160,7 +160,8 @@ say schematic:
 `make noise`, `make if-offset`, `make s11-band`, `make if-response` and
 `make temperature`, `make model`, `make model-codes`, `make two-tone`,
 `make level-sweep` and `make cmfb-taps` run the longer checks outside CI and
-write their records to runs/. `make area` reports the drawn core's bounding box and each block's device
+write their records to runs/. Every target that simulates the drawn core builds
+the layout first, so each of them works in a fresh clone. `make area` reports the drawn core's bounding box and each block's device
 area in runs/area.txt.
 `make budget` reads the last sign-off run in build/signoff/gaymix and writes the
 gain spread's terms to runs/budget.txt, and it fails when a term is missing or the
