@@ -25,32 +25,45 @@ def _last_window(time):
     return tone.window(time[-1], KEPT_PERIODS)
 
 
+def _code_figures(folder, code, name):
+    """Gain, its settling and the supply current of the mixer run at one trim code."""
+    table = read_table(folder / f"mixer_code{code}.txt", ["v(portp)", "v(portn)", "v(ifp)", "v(ifn)", "i(vdd)"])
+    time = table["time"]
+    start, stop = _last_window(time)
+    rf = table["v(portp)"] - table["v(portn)"]
+    intermediate = table["v(ifp)"] - table["v(ifn)"]
+    gain = conversion_gain_db(time, intermediate, rf, start, stop)
+
+    # settling: the same figure one window earlier
+    earlier = conversion_gain_db(time, intermediate, rf, start - KEPT_PERIODS / tone.IF_HZ, start)
+    return {name: gain, f"settling_code{code}_db": gain - earlier,
+            f"idd_code{code}_ma": -1e3 * measure.average(time, table["i(vdd)"], start, stop)}
+
+
 def mixer_figures(folder):
-    """gain_db at code 3, gain_max_db and idd_ma at code 7, and the gain at 66 and 528 MHz IF against 264 MHz."""
-    figures = {}
-    for code, name in ((3, "gain_db"), (7, "gain_max_db")):
-        table = read_table(folder / f"mixer_code{code}.txt", ["v(portp)", "v(portn)", "v(ifp)", "v(ifn)", "i(vdd)"])
-        time = table["time"]
-        start, stop = _last_window(time)
-        rf = table["v(portp)"] - table["v(portn)"]
-        intermediate = table["v(ifp)"] - table["v(ifn)"]
-        figures[name] = conversion_gain_db(time, intermediate, rf, start, stop)
-
-        # settling: the same figure one window earlier
-        earlier = conversion_gain_db(time, intermediate, rf, start - KEPT_PERIODS / tone.IF_HZ, start)
-        figures[f"settling_code{code}_db"] = figures[name] - earlier
-        figures[f"idd_code{code}_ma"] = -1e3 * measure.average(time, table["i(vdd)"], start, stop)
+    """gain_db at code 3, gain_max_db and idd_ma at code 7."""
+    figures = _code_figures(folder, 3, "gain_db") | _code_figures(folder, 7, "gain_max_db")
     figures["idd_ma"] = figures["idd_code7_ma"]
+    return figures
 
-    # IF flatness at code 3
-    for if_hz, name, periods in ((tone.IF_LOW_HZ, "if66", 1), (tone.IF_HIGH_HZ, "if528", 2 * KEPT_PERIODS)):
-        table = read_table(folder / f"mixer_{name}.txt", ["v(portp)", "v(portn)", "v(ifp)", "v(ifn)"])
+
+def mixer_code3_figures(folder):
+    """gain_db at code 3, from the deck that runs code 3 alone."""
+    return _code_figures(folder, 3, "gain_db")
+
+
+def if_band_figures(folder):
+    """The gain at 66 and 528 MHz IF against 264 MHz, code 3."""
+    figures = {}
+    for if_hz, name, periods in ((tone.IF_HZ, "if264", KEPT_PERIODS), (tone.IF_LOW_HZ, "if66", 1),
+                                 (tone.IF_HIGH_HZ, "if528", 2 * KEPT_PERIODS)):
+        table = read_table(folder / f"if_band_{name}.txt", ["v(portp)", "v(portn)", "v(ifp)", "v(ifn)"])
         time = table["time"]
         start, stop = tone.window(time[-1], periods, if_hz)
-        gain = conversion_gain_db(time, table["v(ifp)"] - table["v(ifn)"], table["v(portp)"] - table["v(portn)"],
-                                  start, stop, if_hz)
-        figures[f"gain_{name}_db"] = gain
-        figures[f"flatness_{name}_db"] = gain - figures["gain_db"]
+        figures[f"gain_{name}_db"] = conversion_gain_db(time, table["v(ifp)"] - table["v(ifn)"],
+                                                        table["v(portp)"] - table["v(portn)"], start, stop, if_hz)
+    for name in ("if66", "if528"):
+        figures[f"flatness_{name}_db"] = figures[f"gain_{name}_db"] - figures["gain_if264_db"]
     figures["if_flatness_db"] = max(abs(figures["flatness_if66_db"]), abs(figures["flatness_if528_db"]))
     return figures
 
@@ -160,8 +173,8 @@ def isolation_figures(folder):
     return figures
 
 
-BENCHES = {"mixer": mixer_figures, "op": op_figures, "quad_gaps": quad_gap_figures, "noise": noise_figures,
-           "isolation": isolation_figures}
+BENCHES = {"mixer": mixer_figures, "mixer_code3": mixer_code3_figures, "if_band": if_band_figures, "op": op_figures,
+           "quad_gaps": quad_gap_figures, "noise": noise_figures, "isolation": isolation_figures}
 
 
 def main(argv):

@@ -9,7 +9,7 @@ from pathlib import Path
 from gaymix.waveform import read_table
 
 ROOT = Path(__file__).resolve().parent.parent
-MIXER_DECK = ROOT / "benches" / "mixer.sp"
+MIXER_CIRCUIT = ROOT / "benches" / "mixer_circuit.sp"  # the mixer testbench without a title or control block
 
 
 class SimulationError(RuntimeError):
@@ -67,6 +67,16 @@ def _include(match, defined, folder):
     return "" if repeated else match[1] + str(path)
 
 
+def _body(path, text, netlist, params):
+    defined = subcircuits(netlist)
+    body = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", text)
+    body = re.sub(r"(?im)^\.end\s*$", "", body)
+    body = re.sub(r"(?im)^(\.include\s+)(\S+)", lambda match: _include(match, defined, path.parent), body)
+    for name, value in params.items():
+        body = set_param(body, name, value)
+    return body
+
+
 def deck_body(deck, netlist, **params):
     """A deck's circuit and sources without its title and control block, with params set.
 
@@ -74,28 +84,24 @@ def deck_body(deck, netlist, **params):
     ngspice keeps the first definition of a subcircuit and a second one would only hide which one ran.
     """
     deck = Path(deck)
-    defined = subcircuits(netlist)
-    lines = deck.read_text().split("\n")[1:]
-    body = "\n".join(lines)
-    body = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", body)
-    body = re.sub(r"(?im)^\.end\s*$", "", body)
-    body = re.sub(r"(?im)^(\.include\s+)(\S+)", lambda match: _include(match, defined, deck.parent), body)
-    for name, value in params.items():
-        body = set_param(body, name, value)
-    return body
+    return _body(deck, deck.read_text().partition("\n")[2], netlist, params)
 
 
 def mixer_body(netlist, **params):
-    """The mixer deck's circuit and sources, with params set and no control block."""
-    return deck_body(MIXER_DECK, netlist, **params)
+    """The mixer testbench's circuit and sources, with params set. Its file has no title line to drop."""
+    return _body(MIXER_CIRCUIT, MIXER_CIRCUIT.read_text(), netlist, params)
+
+
+def _mixer_param(name, unit, scale):
+    match = re.search(rf"(?im)^\.param {name}=([\d.]+){unit}\b", MIXER_CIRCUIT.read_text())
+    if not match:
+        raise SimulationError(f"{MIXER_CIRCUIT.name} has no '.param {name}=...{unit}' line")
+    return float(match[1]) * scale
 
 
 def mixer_settle_s():
-    """The mixer deck's settling time, its tsettle parameter, in seconds."""
-    match = re.search(r"(?im)^\.param tsettle=([\d.]+)n\b", MIXER_DECK.read_text())
-    if not match:
-        raise SimulationError(f"{MIXER_DECK.name} has no '.param tsettle=...n' line")
-    return float(match[1]) * 1e-9
+    """The mixer testbench's settling time, its tsettle parameter, in seconds."""
+    return _mixer_param("tsettle", "n", 1e-9)
 
 
 def run(folder, name, title, header, netlist, body, control):

@@ -16,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 # Netlist behind each bench's figures
-CORE_BENCHES = {"mixer", "trim", "s11", "stability", "op", "isolation", "noise"}
+CORE_BENCHES = {"mixer", "if_band", "trim", "s11", "stability", "op", "isolation", "noise"}
 BIAS_BENCHES = {"startup"}
 MODEL_BENCHES = {"model"}
 

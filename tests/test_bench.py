@@ -28,21 +28,41 @@ def mixer_file(path, rf_amplitude, if_amplitude, supply_ma, if_hz=tone.IF_HZ, pe
                        "v(ifn)": 0.4 - intermediate / 2, "i(vdd)": np.full_like(time, -supply_ma / 1e3)})
 
 
-def band_edges(folder, low_amplitude, high_amplitude):
-    mixer_file(folder / "mixer_if66.txt", 0.01, low_amplitude, 0.0, tone.IF_LOW_HZ, 8)
-    mixer_file(folder / "mixer_if528.txt", 0.01, high_amplitude, 0.0, tone.IF_HIGH_HZ)
+def band_files(folder, low_amplitude, high_amplitude, middle_amplitude=0.02):
+    mixer_file(folder / "if_band_if264.txt", 0.01, middle_amplitude, 0.0)
+    mixer_file(folder / "if_band_if66.txt", 0.01, low_amplitude, 0.0, tone.IF_LOW_HZ, 8)
+    mixer_file(folder / "if_band_if528.txt", 0.01, high_amplitude, 0.0, tone.IF_HIGH_HZ)
 
 
 def test_mixer_figures_known_gain_and_current(tmp_path):
     mixer_file(tmp_path / "mixer_code3.txt", 0.01, 0.02, 6.0)
     mixer_file(tmp_path / "mixer_code7.txt", 0.01, 0.04, 8.5)
-    band_edges(tmp_path, 0.03, 0.015)
     figures = bench.mixer_figures(tmp_path)
     assert figures["gain_db"] == pytest.approx(20 * math.log10(2), abs=1e-3)
     assert figures["gain_max_db"] == pytest.approx(20 * math.log10(4), abs=1e-3)
     assert figures["idd_ma"] == pytest.approx(8.5, rel=1e-9)
     assert figures["idd_code3_ma"] == pytest.approx(6.0, rel=1e-9)
     assert abs(figures["settling_code3_db"]) < 1e-3
+
+
+def test_mixer_figures_need_both_runs(tmp_path):
+    mixer_file(tmp_path / "mixer_code3.txt", 0.01, 0.02, 6.0)
+    with pytest.raises(WaveformError):
+        bench.mixer_figures(tmp_path)
+
+
+def test_short_deck_gives_the_gain_at_code_3(tmp_path):
+    mixer_file(tmp_path / "mixer_code3.txt", 0.01, 0.02, 6.0)
+    mixer_file(tmp_path / "mixer_code7.txt", 0.01, 0.04, 8.5)
+    short = bench.mixer_code3_figures(tmp_path)
+    assert set(short) == {"gain_db", "settling_code3_db", "idd_code3_ma"}
+    assert short["gain_db"] == bench.mixer_figures(tmp_path)["gain_db"]
+
+
+def test_if_band_figures_against_264_mhz(tmp_path):
+    band_files(tmp_path, 0.03, 0.015, 0.02)
+    figures = bench.if_band_figures(tmp_path)
+    assert figures["gain_if264_db"] == pytest.approx(20 * math.log10(2), abs=1e-3)
     assert figures["flatness_if66_db"] == pytest.approx(20 * math.log10(1.5), abs=1e-3)
     assert figures["flatness_if528_db"] == pytest.approx(20 * math.log10(0.75), abs=1e-3)
     assert figures["if_flatness_db"] == pytest.approx(20 * math.log10(1.5), abs=1e-3)
@@ -50,24 +70,16 @@ def test_mixer_figures_known_gain_and_current(tmp_path):
 
 @pytest.mark.parametrize("low, high", [(0.02 * 1.2, 0.02 / 1.5), (0.02 * 1.5, 0.02 / 1.2)])
 def test_if_flatness_takes_the_worse_edge(tmp_path, low, high):
-    mixer_file(tmp_path / "mixer_code3.txt", 0.01, 0.02, 6.0)
-    mixer_file(tmp_path / "mixer_code7.txt", 0.01, 0.04, 8.5)
-    band_edges(tmp_path, low, high)
-    assert bench.mixer_figures(tmp_path)["if_flatness_db"] == pytest.approx(20 * math.log10(1.5), abs=1e-3)
+    band_files(tmp_path, low, high)
+    assert bench.if_band_figures(tmp_path)["if_flatness_db"] == pytest.approx(20 * math.log10(1.5), abs=1e-3)
 
 
-def test_if_flatness_needs_the_band_edges(tmp_path):
-    mixer_file(tmp_path / "mixer_code3.txt", 0.01, 0.02, 6.0)
-    mixer_file(tmp_path / "mixer_code7.txt", 0.01, 0.04, 8.5)
-    mixer_file(tmp_path / "mixer_if528.txt", 0.01, 0.02, 0.0, tone.IF_HIGH_HZ)
+@pytest.mark.parametrize("missing", ["if264", "if66", "if528"])
+def test_if_flatness_needs_every_run(tmp_path, missing):
+    band_files(tmp_path, 0.03, 0.015)
+    (tmp_path / f"if_band_{missing}.txt").unlink()
     with pytest.raises(WaveformError):
-        bench.mixer_figures(tmp_path)
-
-
-def test_mixer_figures_need_both_runs(tmp_path):
-    mixer_file(tmp_path / "mixer_code3.txt", 0.01, 0.02, 6.0)
-    with pytest.raises(WaveformError):
-        bench.mixer_figures(tmp_path)
+        bench.if_band_figures(tmp_path)
 
 
 @pytest.mark.parametrize("worse", ["p", "n"])

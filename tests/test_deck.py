@@ -4,6 +4,8 @@ import pytest
 
 from gaymix import deck
 
+BENCHES = deck.ROOT / "benches"
+
 
 def includes(body):
     return [line.split()[1].rsplit("/", 1)[-1] for line in body.split("\n") if re.match(r"(?i)\.include\s", line)]
@@ -34,9 +36,9 @@ def test_definitions_behind_an_include_count(tmp_path):
 
 def test_partly_repeated_file_fails(tmp_path, monkeypatch):
     (tmp_path / "levels.sp").write_text(".subckt core a\n.ends\n.subckt gaymix a\n.ends\n")
-    mixer = tmp_path / "mixer.sp"
-    mixer.write_text("title\n.include levels.sp\n.param code=3\n.end\n")
-    monkeypatch.setattr(deck, "MIXER_DECK", mixer)
+    circuit = tmp_path / "mixer_circuit.sp"
+    circuit.write_text(".include levels.sp\n.param code=3\n")
+    monkeypatch.setattr(deck, "MIXER_CIRCUIT", circuit)
     with pytest.raises(deck.SimulationError, match="levels.sp defines"):
         deck.mixer_body(netlist(tmp_path, ".subckt core a\n.ends\n"))
 
@@ -52,3 +54,30 @@ def test_parameters_are_set_or_refused(tmp_path):
     assert re.search(r"(?m)^\.param code=7$", body) and re.search(r"(?m)^\.param frf=3\.168g$", body)
     with pytest.raises(deck.SimulationError, match="no gain parameter"):
         deck.mixer_body(cells, gain=1)
+
+
+def test_circuit_file_keeps_its_first_line(tmp_path, monkeypatch):
+    circuit = tmp_path / "mixer_circuit.sp"
+    circuit.write_text(".param code=3\n.param tstep_max=4p\n")
+    monkeypatch.setattr(deck, "MIXER_CIRCUIT", circuit)
+    cells = netlist(tmp_path, ".subckt bias a b\n.ends\n")
+    assert re.search(r"(?m)^\.param code=5$", deck.mixer_body(cells, code=5))
+
+
+def test_deck_body_drops_the_title(tmp_path):
+    path = tmp_path / "deck.sp"
+    path.write_text(".param code=3\n.param frf=1g\n.control\nrun\n.endc\n.end\n")
+    body = deck.deck_body(path, netlist(tmp_path, ".subckt bias a b\n.ends\n"))
+    assert "code" not in body and ".param frf=1g" in body and "run" not in body
+
+
+def test_settling_of_the_circuit():
+    assert deck.mixer_settle_s() == pytest.approx(22.7273e-9)
+
+
+@pytest.mark.parametrize("name", ["mixer.sp", "mixer_code3.sp", "if_band.sp"])
+def test_mixer_decks_share_the_circuit(name):
+    text = (BENCHES / name).read_text()
+    outside = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", text).split("\n")[1:]
+    lines = [line for line in outside if line.strip() and not line.startswith("*")]
+    assert lines == [".include mixer_circuit.sp", ".end"]

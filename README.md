@@ -55,7 +55,10 @@ rfp and rfn, 90.3 um for lop and lon). The core is 101.1 x 164.7 um.
 ![drawn core](doc/core_layout.png)
 
 signoff/core.toml checks DRC, LVS and extraction of the core alone, with the
-function bar on the extracted core and the planted layout fault. In
+function bar on the extracted core and the planted layout fault. Its bench runs
+the mixer testbench at code 3 alone (benches/mixer_code3.sp). The mixer, IF band
+and code 3 decks include one circuit, benches/mixer_circuit.sp, which the
+command benches read as well. In
 signoff/gaymix.toml the core carries its layout key, so every row runs on the
 extracted core (capacitance only), while bias and ifbuf stay schematics. The
 extraction adds about 250 fF to each output and costs 0.86 dB of gain at tt,
@@ -103,7 +106,7 @@ Planted faults, each a patch in tests/faults/ that signoff applies to a copy:
 | cmfb_reference_gain, the core's v_cmref pin on nb_tail | trim_target | caught |
 | cmfb_reference, the same patch | p1db | not caught, a listed miss: the model's P1dB stays at -14.9 to -8.8 dBm with op 0.3 V low (CI run of ac0872e, where it still ran); runs with --release only |
 
-Rows of the project's own, from the mixer, trim and operating benches (the
+Rows of the project's own, from the IF band, trim and operating benches (the
 operating bench at code 3 with the LO running and the RF at -22 dBm):
 
 | Row | Limit | Schematic core, worst | Extracted core, worst, where | Extracted, tt | Status |
