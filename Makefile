@@ -46,8 +46,8 @@ codes: BENCH = codes --corner tt,ss_cold,ff_hot --at temp=27 --at vdd=1.8
 codes: ABOUT = trim codes 0 to 7 at 27 C and 1.8 V
 levels: BENCH = levels --corner tt
 levels: ABOUT = gain at -40 and -50 dBm, tt, code 3
-step: BENCH = step --corner tt
-step: ABOUT = gain at the bench's time step and at half of it, tt, code 3
+step: BENCH = step --corner tt,ss_cold,ff_hot -j 2
+step: ABOUT = gain at the mixer testbench's largest time step and at half of it, code 3
 compression: BENCH = compression --corner tt,ss_cold,ss_hot
 compression: ABOUT = gain at -40 and -22 dBm, code 3
 two-tone: BENCH = two_tone --corner ss_cold

@@ -46,6 +46,8 @@ cln ifn 0 200f
 * the drawn core, within 0.01 dB of the gain at 45 ns at ss_hot; two more IF
 * periods are kept for the DFT.
 .param tsettle=22.7273n tkeep=7.57576n tstop={tsettle+tkeep}
-.param tstep_max=2p
+
+* make step compares the gain at this largest step with the gain at half of it.
+.param tstep_max=4p
 .tran 1p {tstop} 0 {tstep_max}
 .save v(portp) v(portn) v(ifp) v(ifn) i(vdd)

@@ -104,6 +104,11 @@ def mixer_settle_s():
     return _mixer_param("tsettle", "n", 1e-9)
 
 
+def mixer_step_s():
+    """The mixer testbench's largest time step, its tstep_max parameter, in seconds."""
+    return _mixer_param("tstep_max", "p", 1e-12)
+
+
 def run(folder, name, title, header, netlist, body, control):
     """Write NAME.sp in folder from the corner header, the netlist, a body and control lines, and run it."""
     deck = folder / f"{name}.sp"

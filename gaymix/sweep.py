@@ -2,7 +2,7 @@
 
 import sys
 
-from gaymix.deck import signoff_environment
+from gaymix.deck import mixer_step_s, signoff_environment
 from gaymix.trim_bench import mixer_gain
 
 SWEEPS = ("codes", "levels", "step", "compression")
@@ -13,8 +13,8 @@ def main(argv):
         sys.exit(f"usage: python3 -m gaymix.sweep {{{','.join(SWEEPS)}}}")
     folder, header, netlist, vdd, temp = signoff_environment()
 
-    def gain(code=3, prf_dbm=-40.0, step_scale=1.0):
-        return mixer_gain(folder, header, netlist, code, vdd, temp, prf_dbm, step_scale)
+    def gain(code=3, prf_dbm=-40.0, step_s=None):
+        return mixer_gain(folder, header, netlist, code, vdd, temp, prf_dbm, step_s)
 
     if argv[0] == "codes":
         for code in range(8):
@@ -30,7 +30,9 @@ def main(argv):
         print(f"gain_22dbm_db = {large:.6g}")
         print(f"compression_db = {small - large:.6g}")
     else:
-        full, half = gain(), gain(step_scale=0.5)
+        step = mixer_step_s()
+        full, half = gain(), gain(step_s=step / 2)
+        print(f"step_ps = {1e12 * step:.6g}")
         print(f"gain_step_db = {full:.6g}")
         print(f"gain_half_step_db = {half:.6g}")
         print(f"step_difference_db = {full - half:.6g}")

@@ -4,7 +4,7 @@ import math
 
 from gaymix import tone
 from gaymix.bench import KEPT_PERIODS
-from gaymix.deck import corner_header, mixer_body, run_table, signoff_environment
+from gaymix.deck import corner_header, mixer_body, mixer_step_s, run_table, signoff_environment
 from gaymix.gain import conversion_gain_db
 from gaymix.trim import walk_code
 
@@ -15,10 +15,11 @@ TRIM_TEMP = 27.0
 SAVED = ["v(portp)", "v(portn)", "v(ifp)", "v(ifn)"]
 
 
-def mixer_gain(folder, header, netlist, code, vdd, temp, prf_dbm=-40.0, step_scale=1.0):
-    """Conversion gain in dB of one mixer transient."""
-    name = f"mixer_code{code}_{vdd:g}v_{temp:g}c_{prf_dbm:g}dbm_step{step_scale:g}".replace("-", "m")
-    body = mixer_body(netlist, code=code, prf_dbm=f"{prf_dbm:g}", tstep_max=f"{2 * step_scale:g}p")
+def mixer_gain(folder, header, netlist, code, vdd, temp, prf_dbm=-40.0, step_s=None):
+    """Conversion gain in dB of one mixer transient, at the testbench's largest time step unless step_s is given."""
+    step_ps = 1e12 * (mixer_step_s() if step_s is None else step_s)
+    name = f"mixer_code{code}_{vdd:g}v_{temp:g}c_{prf_dbm:g}dbm_step{step_ps:g}p".replace("-", "m")
+    body = mixer_body(netlist, code=code, prf_dbm=f"{prf_dbm:g}", tstep_max=f"{step_ps:g}p")
     table = run_table(folder, name, f"mixer transient, code {code}, {vdd:g} V, {temp:g} C", corner_header(header, vdd, temp),
                       netlist, body, SAVED)
     time = table["time"]

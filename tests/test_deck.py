@@ -62,6 +62,7 @@ def test_circuit_file_keeps_its_first_line(tmp_path, monkeypatch):
     monkeypatch.setattr(deck, "MIXER_CIRCUIT", circuit)
     cells = netlist(tmp_path, ".subckt bias a b\n.ends\n")
     assert re.search(r"(?m)^\.param code=5$", deck.mixer_body(cells, code=5))
+    assert deck.mixer_step_s() == pytest.approx(4e-12)
 
 
 def test_deck_body_drops_the_title(tmp_path):
@@ -71,8 +72,9 @@ def test_deck_body_drops_the_title(tmp_path):
     assert "code" not in body and ".param frf=1g" in body and "run" not in body
 
 
-def test_settling_of_the_circuit():
+def test_settling_and_step_of_the_circuit():
     assert deck.mixer_settle_s() == pytest.approx(22.7273e-9)
+    assert 1e-12 <= deck.mixer_step_s() <= 10e-12
 
 
 @pytest.mark.parametrize("name", ["mixer.sp", "mixer_code3.sp", "if_band.sp"])
