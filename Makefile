@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout mixer test codes levels compression two-tone level-sweep step tian cm-step quad-gaps drift bias crossings noise budget cmfb-taps model model-codes plots area if-offset s11-band if-response temperature lock clean
+.PHONY: layout mixer test codes levels compression two-tone level-sweep step op-step op-settling tian cm-step quad-gaps drift bias crossings noise budget cmfb-taps model model-codes plots area if-offset s11-band if-response temperature lock clean
 
 # Mixer bench at the typical corner, on the drawn core: gain at codes 3 and 7, supply current
 mixer: layout
@@ -76,6 +76,24 @@ codes levels step compression two-tone level-sweep tian cm-step s11-band if-resp
 
 quad-gaps drift bias:
 	$(RECORD)
+
+# Op bench at its own largest time step against half of it, and after its own settling
+# against 49.24 ns (thirteen IF periods) of settling. signoff sim exits 1 on the rows
+# that are pending, so the comparison decides.
+OP_STEP = $$(sed -n 's/^\.param tstep_max=\([0-9.]*\)p$$/\1/p' benches/op.sp)
+OP_SETTLE = $$(sed -n 's/^\.param tsettle=\([0-9.]*n\) .*/\1/p' benches/op.sp)
+OP_LONG_SETTLE = 49.2424n
+op-step: layout
+	@mkdir -p runs; set -o pipefail; step=$(OP_STEP); test -n "$$step"; half=$$(awk "BEGIN { print $$step / 2 }"); \
+	{ echo "# made by make $@: op bench at $${step}p and at $${half}p largest time step, codes 3, 0 and 7, tt, ss_cold and ff_hot, extracted core"; \
+	  signoff sim signoff/gaymix.toml op --corner tt,ss_cold,ff_hot --at tstep_max=$${step}p,$${half}p -j 2 --out build/op_step; \
+	  python3 -m gaymix.op_compare build/op_step/spec/op tstep_max $${step}p $${half}p; } | tee runs/op_step.txt
+
+op-settling: layout
+	@mkdir -p runs; set -o pipefail; settle=$(OP_SETTLE); test -n "$$settle"; \
+	{ echo "# made by make $@: op bench after $$settle and after $(OP_LONG_SETTLE) of settling, codes 3, 0 and 7, every corner, extracted core"; \
+	  signoff sim signoff/gaymix.toml op --at tsettle=$$settle,$(OP_LONG_SETTLE) -j 2 --out build/op_settling; \
+	  python3 -m gaymix.op_compare build/op_settling/spec/op tsettle $$settle $(OP_LONG_SETTLE); } | tee runs/op_settling.txt
 
 # Untrimmed IF offset over mismatch samples, with their mean and standard deviation
 if-offset: layout

@@ -55,10 +55,12 @@ xrsref1 rsref 0 0 sky130_fd_pr__res_high_po w=5.73 l=1.36
 xrsref2 rsref 0 0 sky130_fd_pr__res_high_po w=5.73 l=1.36
 xrsref3 rsref 0 0 sky130_fd_pr__res_high_po w=5.73 l=1.36
 
-* Eleven IF periods of settling, for the common-mode loop and the bias lines. The
-* RF tone is at -22 dBm so that the IF swing is counted.
-.param tsettle=41.667n tstop={tsettle+4*3.78788n}
-.param tstep_max=2p
+* Nine IF periods of settling, for the common-mode loop and the bias lines, then
+* the two periods that the figures are read over. make op-settling compares the
+* figures with those after 49.24 ns, and make op-step those at half the step.
+* The RF tone is at -22 dBm so that the IF swing is counted.
+.param tsettle=34.0909n tstop={tsettle+2*3.78788n}
+.param tstep_max=4p
 .tran 1p {tstop} 0 {tstep_max}
 .save v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair_tail) v(xdut.xcore.xload_source_p) v(xdut.xcore.xload_source_n) v(ifp) v(ifn) v(vdd) i(vrsref)
 

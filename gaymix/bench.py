@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -76,13 +77,18 @@ QUAD_DEVICES = [f"@m.xdut.xcore.xquad.xm{index}.msky130_fd_pr__nfet_01v8[id]" fo
 RF_PEAK_MA = 0.44  # RF current peak a side at -22 dBm: 25 mS times 17.7 mV at each gate
 
 
-def op_figures(folder):
-    """The node budget with the LO running at codes 3 and 7, the quad current at code 0 too."""
+def op_figures(folder, earlier=0):
+    """The node budget with the LO running at codes 3 and 7, the quad current at code 0 too.
+
+    earlier moves the window back by that many IF periods.
+    """
     figures = {}
     for code in (3, 0, 7):
         table = read_table(folder / f"op_code{code}.txt", OP_PROBES)
         time = table["time"]
-        start, stop = _last_window(time)
+        start, stop = tone.window(time[-1] - earlier / tone.IF_HZ, KEPT_PERIODS)
+        if start < time[0]:
+            raise BenchError(f"op_code{code}.txt ends at {time[-1]:g} s, too soon for a window {earlier} IF periods earlier")
 
         def lowest(values):
             return measure.minimum(time, values, start, stop)
@@ -118,6 +124,24 @@ def op_figures(folder):
         figures[f"xp_mean_v{suffix}"] = mean(xp)
         figures[f"op_mean_v{suffix}"] = mean(op)
     return figures
+
+
+def largest_changes(figures, other):
+    """The op figure that moves most between two sets, for the voltages and for the currents: (mV, name), (uA, name)."""
+    found = []
+    for unit in ("v", "ma"):
+        names = [name for name in figures if re.fullmatch(rf"\w+_{unit}(_code\d)?", name)]
+        if not names:
+            raise BenchError(f"no op figure in {unit}")
+        found.append(max((1e3 * abs(figures[name] - other[name]), name) for name in names))
+    return found
+
+
+def op_settled_figures(folder):
+    """The op figures, and how far they moved since one window earlier."""
+    figures = op_figures(folder)
+    (millivolts, _), (microamps, _) = largest_changes(figures, op_figures(folder, earlier=KEPT_PERIODS))
+    return figures | {"settling_mv": millivolts, "settling_ua": microamps}
 
 
 def quad_gap_figures(folder):
@@ -173,7 +197,7 @@ def isolation_figures(folder):
     return figures
 
 
-BENCHES = {"mixer": mixer_figures, "mixer_code3": mixer_code3_figures, "if_band": if_band_figures, "op": op_figures,
+BENCHES = {"mixer": mixer_figures, "mixer_code3": mixer_code3_figures, "if_band": if_band_figures, "op": op_settled_figures,
            "quad_gaps": quad_gap_figures, "noise": noise_figures, "isolation": isolation_figures}
 
 

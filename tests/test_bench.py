@@ -127,13 +127,13 @@ def test_noise_figures_need_the_if_point(tmp_path):
 DEGENERATION_OHMS = 50.0
 
 
-def op_file(path, code, quad_amps, unequal=0.0):
+def op_file(path, code, quad_amps, unequal=0.0, drift=0.0):
     time = grid()
     lo = 0.45 * np.sin(2 * np.pi * tone.LO_HZ * time)
     lop, lon = 1.4 + lo, 1.4 - lo
     xp = 0.6 + 0.2 * np.abs(lo) / 0.45
     flat = np.full_like(time, 1.0)
-    columns = {"v(lop)": lop, "v(lon)": lon, "v(xdut.op)": 1.3 * flat, "v(xdut.on)": 1.25 * flat,
+    columns = {"v(lop)": lop, "v(lon)": lon, "v(xdut.op)": 1.3 * flat + drift * time, "v(xdut.on)": 1.25 * flat + drift * time,
                "v(xdut.xcore.xp)": xp, "v(xdut.xcore.xn)": xp - 0.01, "v(xdut.xcore.xpair_tail)": 0.3 + 0.6 * np.abs(lo),
                "v(xdut.xcore.xload_source_p)": (1.71 - (quad_amps + unequal) * DEGENERATION_OHMS) * flat,
                "v(xdut.xcore.xload_source_n)": (1.71 - quad_amps * DEGENERATION_OHMS) * flat,
@@ -175,6 +175,22 @@ def test_op_figures_need_the_replica(tmp_path):
     (tmp_path / "op_code3.txt").write_text(text)
     with pytest.raises(WaveformError, match="vrsref"):
         bench.op_figures(tmp_path)
+
+
+def test_op_settling_from_one_window_earlier(tmp_path):
+    for code, amps in ((3, 1.5e-3), (0, 0.8e-3), (7, 2.0e-3)):
+        op_file(tmp_path / f"op_code{code}.txt", code, amps, drift=1e5)  # 0.1 mV/ns on op and on
+    figures = bench.op_settled_figures(tmp_path)
+    assert figures["settling_mv"] == pytest.approx(1e3 * 1e5 * bench.KEPT_PERIODS * PERIOD, rel=0.02)
+    assert figures["settling_ua"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["quad_ma"] == pytest.approx(1.5, rel=1e-6)
+
+
+def test_op_window_must_lie_inside_the_run(tmp_path):
+    for code in (3, 0, 7):
+        op_file(tmp_path / f"op_code{code}.txt", code, 1.5e-3)
+    with pytest.raises(bench.BenchError, match="too soon"):
+        bench.op_figures(tmp_path, earlier=5)
 
 
 def quad_file(path, dip_side):

@@ -1,0 +1,51 @@
+import pytest
+
+from gaymix import op_compare
+from test_bench import op_file
+
+
+def runs(folder, corner, value, drift=0.0, quad_amps=1.5e-3):
+    place = folder / f"{corner}_tsettle_{value}"
+    place.mkdir()
+    for code in (3, 0, 7):
+        op_file(place / f"op_code{code}.txt", code, quad_amps, drift=drift)
+
+
+def test_changes_by_corner(tmp_path):
+    runs(tmp_path, "tt", "26n")
+    runs(tmp_path, "tt", "49n", quad_amps=1.5e-3 + 2e-6)
+    runs(tmp_path, "ss_cold", "26n", drift=1e4)
+    runs(tmp_path, "ss_cold", "49n")
+    rows = dict((corner, (volts, amps)) for corner, volts, amps in op_compare.compare(tmp_path, "tsettle", "26n", "49n"))
+    assert rows["tt"][1][0] == pytest.approx(2.0, rel=1e-3)
+    assert rows["tt"][0][0] < 1e-9
+    assert rows["ss_cold"][0][0] > 0.1
+    assert rows["ss_cold"][1][0] < 1e-6
+
+
+def test_outside_the_bounds_fails(tmp_path, capsys):
+    runs(tmp_path, "tt", "26n", drift=1e6)
+    runs(tmp_path, "tt", "49n")
+    with pytest.raises(SystemExit):
+        op_compare.main([str(tmp_path), "tsettle", "26n", "49n"])
+    assert "outside the bounds" in capsys.readouterr().out
+
+
+def test_within_the_bounds_passes(tmp_path, capsys):
+    runs(tmp_path, "tt", "26n")
+    runs(tmp_path, "tt", "49n")
+    op_compare.main([str(tmp_path), "tsettle", "26n", "49n"])
+    assert "within the bounds of 1 mV and 10 uA at 1 corner" in capsys.readouterr().out
+
+
+def test_a_missing_run_fails(tmp_path):
+    runs(tmp_path, "tt", "26n")
+    runs(tmp_path, "tt", "49n")
+    runs(tmp_path, "ff_hot", "26n")
+    with pytest.raises(SystemExit, match="ff_hot has no run at tsettle=49n"):
+        op_compare.compare(tmp_path, "tsettle", "26n", "49n")
+
+
+def test_no_runs_fail(tmp_path):
+    with pytest.raises(SystemExit, match="no run folder"):
+        op_compare.compare(tmp_path, "tsettle", "26n", "49n")
