@@ -106,11 +106,13 @@ and the RF at -40 dBm at 3.432 GHz:
 
 1. Set code 3 and measure the conversion gain, the differential IF voltage at
    264 MHz over the RF voltage at the matched port.
-2. If it is below the nominal 8.90 dB, try code 5, else code 1, and halve the
-   range each time (gaymix.trim.bisect_code does this with the measurement as
-   its callback). Three or four measurements find the first code at or above
-   the nominal.
-3. Keep that code or the one below it, whichever gain lies nearer the nominal.
+2. If it is below the nominal 8.90 dB, step the code up until the gain reaches
+   the nominal, else step it down while the code below still reaches it
+   (gaymix.trim.walk_code does this with the measurement as its callback). This
+   finds the first code at or above the nominal in two measurements at tt and
+   ss and in three at ff.
+3. Keep that code or the one below it, whichever gain lies nearer the nominal
+   (the lower one on a tie).
 4. Hold the code over supply and temperature.
 
 The trim bench and the model do the same, on the transistors and on the model's
