@@ -132,7 +132,9 @@ say schematic:
 | quad current over the LO period (schematic) | one side falls to 3.5 uA at ss_cold and lies below the RF current peak for 34% of the period; above 0.6 mA at ff_hot | make quad-gaps |
 | gain over codes 0 to 7, 27 C, 1.8 V | -1.56 to +1.27 dB about code 3 at tt, -1.55 to +1.20 dB at ff_hot, steps of 0.21 to 0.64 dB | make codes |
 | gain at -40 and -50 dBm | differ by 0.0011 dB | make levels |
-| gain at half the time step | moves 0.0010 dB | make step |
+| gain at the mixer testbench's 4 ps largest step against 2 ps, tt, ss_cold and ff_hot | 0.0033 to 0.0040 dB higher | make step |
+| op figures at the op bench's 4 ps largest step against 2 ps, tt, ss_cold and ff_hot | within 0.63 mV and 0.38 uA | make op-step |
+| op figures after 34.09 ns of settling against 49.24 ns, every corner | within 0.37 mV and 0.45 uA | make op-settling |
 | gain at -22 dBm against -40 dBm | 0.07 dB lower at tt, 0.12 dB at ss_cold, 0.08 dB at ss_hot | make compression |
 | CMFB margin, Tian's method against voltage injection, code 0 | within 0.26 deg at tt and ss_cold | make tian |
 | 150 uA common-mode step into op and on, codes 0, 3 and 7 | settles within 1 mV in 15 to 38 ns; at code 7 op sits 41 mV below v_cmref at ss_hot (pending) | make cm-step |
@@ -158,14 +160,15 @@ say schematic:
     make layout   # the core's GDS under build/layout
     make plots    # the datasheet's curves and rows table, from runs/ and build/signoff/gaymix
 
-`make codes`, `make levels`, `make step`, `make compression`, `make tian`,
-`make cm-step`, `make drift`, `make bias`, `make quad-gaps`, `make crossings`,
-`make noise`, `make if-offset`, `make s11-band`, `make if-response` and
-`make temperature`, `make model`, `make model-codes`, `make two-tone`,
-`make level-sweep` and `make cmfb-taps` run the longer checks outside CI and
-write their records to runs/. Every target that simulates the drawn core builds
-the layout first, so each of them works in a fresh clone. `make area` reports the drawn core's bounding box and each block's device
-area in runs/area.txt.
+`make codes`, `make levels`, `make step`, `make op-step`, `make op-settling`,
+`make compression`, `make tian`, `make cm-step`, `make drift`, `make bias`,
+`make quad-gaps`, `make crossings`, `make noise`, `make if-offset`,
+`make s11-band`, `make if-response` and `make temperature`, `make model`,
+`make model-codes`, `make two-tone`, `make level-sweep` and `make cmfb-taps`
+run the longer checks outside CI and write their records to runs/. Every target
+that simulates the drawn core builds the layout first, so each of them works in
+a fresh clone. `make area` reports the drawn core's bounding box and each
+block's device area in runs/area.txt.
 `make budget` reads the last sign-off run in build/signoff/gaymix and writes the
 gain spread's terms to runs/budget.txt, and it fails when a term is missing or the
 terms do not add up to a place's measured spread.
