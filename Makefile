@@ -110,7 +110,7 @@ area: layout
 
 # Shortest bench of each block at the crossings of the ranges, one run a corner.
 # The trim rows' supply sweep is held to the corners' 1.71 V.
-CROSSING_BENCHES = startup stability mixer op s11 trim
+CROSSING_BENCHES = startup stability mixer if_band op s11 trim
 crossings: layout
 	@mkdir -p runs; set -o pipefail; \
 	{ echo "# made by make $@: $(CROSSING_BENCHES) at ss_cold_res_low and ff_hot_res_high, 1.71 V, extracted core"; \
