@@ -3,16 +3,16 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout mixer test codes levels compression two-tone level-sweep step tian cm-step quad-gaps drift bias crossings noise budget cmfb-taps model model-codes plots area if-offset s11-band if-response temperature lock clean
+.PHONY: layout mixer test codes levels compression two-tone level-sweep step op-step op-settling tian cm-step quad-gaps drift bias crossings noise budget cmfb-taps model model-codes plots area if-offset s11-band if-response temperature lock clean
+
+# Mixer bench at the typical corner, on the drawn core: gain at codes 3 and 7, supply current
+mixer: layout
+	signoff sim signoff/gaymix.toml mixer --corner tt
 
 # Core layout: build/layout/core.mag and core.gds
 layout:
 	$(MAGIC) layout/core.tcl </dev/null
 	test -s build/layout/core.gds
-
-# Mixer bench at the typical corner: gain at codes 3 and 7, supply current
-mixer:
-	signoff sim signoff/gaymix.toml mixer --corner tt
 
 # What CI runs: unit tests, the layout, then every sign-off configuration, then the open items
 test:
@@ -46,8 +46,8 @@ codes: BENCH = codes --corner tt,ss_cold,ff_hot --at temp=27 --at vdd=1.8
 codes: ABOUT = trim codes 0 to 7 at 27 C and 1.8 V
 levels: BENCH = levels --corner tt
 levels: ABOUT = gain at -40 and -50 dBm, tt, code 3
-step: BENCH = step --corner tt
-step: ABOUT = gain at the bench's time step and at half of it, tt, code 3
+step: BENCH = step --corner tt,ss_cold,ff_hot -j 2
+step: ABOUT = gain at the mixer testbench's largest time step and at half of it, code 3
 compression: BENCH = compression --corner tt,ss_cold,ss_hot
 compression: ABOUT = gain at -40 and -22 dBm, code 3
 two-tone: BENCH = two_tone --corner ss_cold
@@ -70,11 +70,33 @@ s11-band: ABOUT = S11 at 3.168, 3.300, 3.432, 3.564 and 3.696 GHz, worse LO stat
 if-response: BENCH = if_response --corner tt
 if-response: ABOUT = conversion gain at IF from 66 to 528 MHz in 66 MHz steps, RF at 3.696 GHz less the IF, tt, code 3
 
-codes levels step compression two-tone level-sweep tian cm-step quad-gaps drift bias s11-band if-response:
+# Records on the drawn core, then on the schematic core
+codes levels step compression two-tone level-sweep tian cm-step s11-band if-response: layout
 	$(RECORD)
 
+quad-gaps drift bias:
+	$(RECORD)
+
+# Op bench at its own largest time step against half of it, and after its own settling
+# against 49.24 ns (thirteen IF periods) of settling. signoff sim exits 1 on the rows
+# that are pending, so the comparison decides.
+OP_STEP = $$(sed -n 's/^\.param tstep_max=\([0-9.]*\)p$$/\1/p' benches/op.sp)
+OP_SETTLE = $$(sed -n 's/^\.param tsettle=\([0-9.]*n\) .*/\1/p' benches/op.sp)
+OP_LONG_SETTLE = 49.2424n
+op-step: layout
+	@mkdir -p runs; set -o pipefail; step=$(OP_STEP); test -n "$$step"; half=$$(awk "BEGIN { print $$step / 2 }"); \
+	{ echo "# made by make $@: op bench at $${step}p and at $${half}p largest time step, codes 3, 0 and 7, tt, ss_cold and ff_hot, extracted core"; \
+	  signoff sim signoff/gaymix.toml op --corner tt,ss_cold,ff_hot --at tstep_max=$${step}p,$${half}p -j 2 --out build/op_step; \
+	  python3 -m gaymix.op_compare build/op_step/spec/op tstep_max $${step}p $${half}p; } | tee runs/op_step.txt
+
+op-settling: layout
+	@mkdir -p runs; set -o pipefail; settle=$(OP_SETTLE); test -n "$$settle"; \
+	{ echo "# made by make $@: op bench after $$settle and after $(OP_LONG_SETTLE) of settling, codes 3, 0 and 7, every corner, extracted core"; \
+	  signoff sim signoff/gaymix.toml op --at tsettle=$$settle,$(OP_LONG_SETTLE) -j 2 --out build/op_settling; \
+	  python3 -m gaymix.op_compare build/op_settling/spec/op tsettle $$settle $(OP_LONG_SETTLE); } | tee runs/op_settling.txt
+
 # Untrimmed IF offset over mismatch samples, with their mean and standard deviation
-if-offset:
+if-offset: layout
 	@mkdir -p runs; set -o pipefail; \
 	{ echo "# made by make $@: DC offset ifp - ifn, LO running, RF idle, code 3, 10 mismatch samples at tt, extracted core"; \
 	  signoff sim signoff/gaymix.toml if_offset --corner tt --samples 10 -j 2 --out build/if_offset && \
@@ -88,8 +110,8 @@ area: layout
 
 # Shortest bench of each block at the crossings of the ranges, one run a corner.
 # The trim rows' supply sweep is held to the corners' 1.71 V.
-CROSSING_BENCHES = startup stability mixer op s11 trim
-crossings:
+CROSSING_BENCHES = startup stability mixer if_band op s11 trim
+crossings: layout
 	@mkdir -p runs; set -o pipefail; \
 	{ echo "# made by make $@: $(CROSSING_BENCHES) at ss_cold_res_low and ff_hot_res_high, 1.71 V, extracted core"; \
 	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold_res_low,ff_hot_res_high \
@@ -120,7 +142,7 @@ model: BENCH = model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3
 model: ABOUT = model bench at every corner (block runs, the fit, the whole-mixer level sweep)
 model-codes: BENCH = model_codes --corner tt,ss_cold,ff_hot --at temp=27 --at vdd=1.8 -j 3
 model-codes: ABOUT = model and one whole-mixer transient at codes 0, 3 and 7, 27 C and 1.8 V
-model model-codes:
+model model-codes: layout
 	$(RECORD)
 
 # Datasheet curves and rows table, from the records in runs/ and the last sign-off run
@@ -131,7 +153,7 @@ plots:
 # Trimmed gain over temperature at both supply ends, code picked at 27 C and 1.8 V.
 # ss and ff run at three temperatures, since all five at every corner would take
 # about 80 minutes of one core.
-temperature:
+temperature: layout
 	@mkdir -p runs; set -o pipefail; \
 	{ echo "# made by make $@: trimmed gain at 1.71 and 1.89 V, tt at -40, 0, 27, 55 and 85 C, ss_cold and ff_hot (their process, res and cap) at -40, 27 and 85 C, extracted core"; \
 	  signoff sim signoff/gaymix.toml trim --corner tt --at temp=-40,0,27,55,85 --at vdd=1.71,1.89 \

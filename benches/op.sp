@@ -69,10 +69,12 @@ esats_n sats_n 0 xdut.xcore.xload_source_n 0 1
 esatd_n satd_n 0 xdut.on 0 1
 xsat_n satd_n satg_n sats_n vdd sky130_fd_pr__pfet_01v8 w=960 l=0.5 nf=48 ad=139.2 as=145 pd=973.92 ps=1014.5
 
-* Eleven IF periods of settling, for the common-mode loop and the bias lines. The
-* RF tone is at -22 dBm so that the IF swing is counted.
-.param tsettle=41.667n tstop={tsettle+4*3.78788n}
-.param tstep_max=2p
+* Nine IF periods of settling, for the common-mode loop and the bias lines, then
+* the two periods that the figures are read over. make op-settling compares the
+* figures with those after 49.24 ns, and make op-step those at half the step.
+* The RF tone is at -22 dBm so that the IF swing is counted.
+.param tsettle=34.0909n tstop={tsettle+2*3.78788n}
+.param tstep_max=4p
 .tran 1p {tstop} 0 {tstep_max}
 .save v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair_tail) v(xdut.xcore.xload_source_p) v(xdut.xcore.xload_source_n) v(ifp) v(ifn) v(vdd) i(vrsref) v(xdut.v_cmref) v(xdut.xcore.xload_pgate) v(xdut.xcore.xload_tail) @m.xsat_p.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_n.msky130_fd_pr__pfet_01v8[vdsat]
 

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -25,32 +26,45 @@ def _last_window(time):
     return tone.window(time[-1], KEPT_PERIODS)
 
 
+def _code_figures(folder, code, name):
+    """Gain, its settling and the supply current of the mixer run at one trim code."""
+    table = read_table(folder / f"mixer_code{code}.txt", ["v(portp)", "v(portn)", "v(ifp)", "v(ifn)", "i(vdd)"])
+    time = table["time"]
+    start, stop = _last_window(time)
+    rf = table["v(portp)"] - table["v(portn)"]
+    intermediate = table["v(ifp)"] - table["v(ifn)"]
+    gain = conversion_gain_db(time, intermediate, rf, start, stop)
+
+    # settling: the same figure one window earlier
+    earlier = conversion_gain_db(time, intermediate, rf, start - KEPT_PERIODS / tone.IF_HZ, start)
+    return {name: gain, f"settling_code{code}_db": gain - earlier,
+            f"idd_code{code}_ma": -1e3 * measure.average(time, table["i(vdd)"], start, stop)}
+
+
 def mixer_figures(folder):
-    """gain_db at code 3, gain_max_db and idd_ma at code 7, and the gain at 66 and 528 MHz IF against 264 MHz."""
-    figures = {}
-    for code, name in ((3, "gain_db"), (7, "gain_max_db")):
-        table = read_table(folder / f"mixer_code{code}.txt", ["v(portp)", "v(portn)", "v(ifp)", "v(ifn)", "i(vdd)"])
-        time = table["time"]
-        start, stop = _last_window(time)
-        rf = table["v(portp)"] - table["v(portn)"]
-        intermediate = table["v(ifp)"] - table["v(ifn)"]
-        figures[name] = conversion_gain_db(time, intermediate, rf, start, stop)
-
-        # settling: the same figure one window earlier
-        earlier = conversion_gain_db(time, intermediate, rf, start - KEPT_PERIODS / tone.IF_HZ, start)
-        figures[f"settling_code{code}_db"] = figures[name] - earlier
-        figures[f"idd_code{code}_ma"] = -1e3 * measure.average(time, table["i(vdd)"], start, stop)
+    """gain_db at code 3, gain_max_db and idd_ma at code 7."""
+    figures = _code_figures(folder, 3, "gain_db") | _code_figures(folder, 7, "gain_max_db")
     figures["idd_ma"] = figures["idd_code7_ma"]
+    return figures
 
-    # IF flatness at code 3
-    for if_hz, name, periods in ((tone.IF_LOW_HZ, "if66", 1), (tone.IF_HIGH_HZ, "if528", 2 * KEPT_PERIODS)):
-        table = read_table(folder / f"mixer_{name}.txt", ["v(portp)", "v(portn)", "v(ifp)", "v(ifn)"])
+
+def mixer_code3_figures(folder):
+    """gain_db at code 3, from the deck that runs code 3 alone."""
+    return _code_figures(folder, 3, "gain_db")
+
+
+def if_band_figures(folder):
+    """The gain at 66 and 528 MHz IF against 264 MHz, code 3."""
+    figures = {}
+    for if_hz, name, periods in ((tone.IF_HZ, "if264", KEPT_PERIODS), (tone.IF_LOW_HZ, "if66", 1),
+                                 (tone.IF_HIGH_HZ, "if528", 2 * KEPT_PERIODS)):
+        table = read_table(folder / f"if_band_{name}.txt", ["v(portp)", "v(portn)", "v(ifp)", "v(ifn)"])
         time = table["time"]
         start, stop = tone.window(time[-1], periods, if_hz)
-        gain = conversion_gain_db(time, table["v(ifp)"] - table["v(ifn)"], table["v(portp)"] - table["v(portn)"],
-                                  start, stop, if_hz)
-        figures[f"gain_{name}_db"] = gain
-        figures[f"flatness_{name}_db"] = gain - figures["gain_db"]
+        figures[f"gain_{name}_db"] = conversion_gain_db(time, table["v(ifp)"] - table["v(ifn)"],
+                                                        table["v(portp)"] - table["v(portn)"], start, stop, if_hz)
+    for name in ("if66", "if528"):
+        figures[f"flatness_{name}_db"] = figures[f"gain_{name}_db"] - figures["gain_if264_db"]
     figures["if_flatness_db"] = max(abs(figures["flatness_if66_db"]), abs(figures["flatness_if528_db"]))
     return figures
 
@@ -64,13 +78,18 @@ QUAD_DEVICES = [f"@m.xdut.xcore.xquad.xm{index}.msky130_fd_pr__nfet_01v8[id]" fo
 RF_PEAK_MA = 0.44  # RF current peak a side at -22 dBm: 25 mS times 17.7 mV at each gate
 
 
-def op_figures(folder):
-    """The node budget with the LO running at codes 3 and 7, the quad current at code 0, the gate peak 1 dB up."""
+def op_figures(folder, earlier=0):
+    """The node budget with the LO running at codes 3 and 7, the quad current at code 0, the gate peak 1 dB up.
+
+    earlier moves the window back by that many IF periods.
+    """
     figures = {}
     for run, suffix in (("code3", ""), ("code0", "_code0"), ("code7", "_code7"), ("code3_lo1db", "_lo1db")):
         table = read_table(folder / f"op_{run}.txt", OP_PROBES)
         time = table["time"]
-        start, stop = _last_window(time)
+        start, stop = tone.window(time[-1] - earlier / tone.IF_HZ, KEPT_PERIODS)
+        if start < time[0]:
+            raise BenchError(f"op_{run}.txt ends at {time[-1]:g} s, too soon for a window {earlier} IF periods earlier")
 
         def lowest(values):
             return measure.minimum(time, values, start, stop)
@@ -117,6 +136,24 @@ def op_figures(folder):
         figures[f"pmos_saturation_v{suffix}"] = lowest(np.minimum(*margins))
         figures[f"cmfb_drive_v{suffix}"] = lowest(table["v(xdut.xcore.xload_pgate)"] - table["v(xdut.xcore.xload_tail)"])
     return figures
+
+
+def largest_changes(figures, other):
+    """The op figure that moves most between two sets, for the voltages and for the currents: (mV, name), (uA, name)."""
+    found = []
+    for unit in ("v", "ma"):
+        names = [name for name in figures if re.fullmatch(rf"\w+_{unit}(_code\d)?", name)]
+        if not names:
+            raise BenchError(f"no op figure in {unit}")
+        found.append(max((1e3 * abs(figures[name] - other[name]), name) for name in names))
+    return found
+
+
+def op_settled_figures(folder):
+    """The op figures, and how far they moved since one window earlier."""
+    figures = op_figures(folder)
+    (millivolts, _), (microamps, _) = largest_changes(figures, op_figures(folder, earlier=KEPT_PERIODS))
+    return figures | {"settling_mv": millivolts, "settling_ua": microamps}
 
 
 def quad_gap_figures(folder):
@@ -172,8 +209,8 @@ def isolation_figures(folder):
     return figures
 
 
-BENCHES = {"mixer": mixer_figures, "op": op_figures, "quad_gaps": quad_gap_figures, "noise": noise_figures,
-           "isolation": isolation_figures}
+BENCHES = {"mixer": mixer_figures, "mixer_code3": mixer_code3_figures, "if_band": if_band_figures, "op": op_settled_figures,
+           "quad_gaps": quad_gap_figures, "noise": noise_figures, "isolation": isolation_figures}
 
 
 def main(argv):

@@ -4,21 +4,23 @@ import math
 
 from gaymix import tone
 from gaymix.bench import KEPT_PERIODS
-from gaymix.deck import corner_header, mixer_body, run_table, signoff_environment
+from gaymix.deck import corner_header, mixer_body, mixer_step_s, run_table, signoff_environment
 from gaymix.gain import conversion_gain_db
-from gaymix.trim import bisect_code
+from gaymix.trim import walk_code
 
-# Gain at tt, 1.8 V, 27 C and code 3 with the extracted core, from the mixer bench (`make`)
+# Gain at tt, 1.8 V, 27 C and code 3 with the extracted core, from the mixer bench at a
+# 2 ps step (8.8958 dB). At its 4 ps step the bench reads 8.8999 dB, inside trim_target.
 NOMINAL_GAIN_DB = 8.896
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
 SAVED = ["v(portp)", "v(portn)", "v(ifp)", "v(ifn)"]
 
 
-def mixer_gain(folder, header, netlist, code, vdd, temp, prf_dbm=-40.0, step_scale=1.0):
-    """Conversion gain in dB of one mixer transient."""
-    name = f"mixer_code{code}_{vdd:g}v_{temp:g}c_{prf_dbm:g}dbm_step{step_scale:g}".replace("-", "m")
-    body = mixer_body(netlist, code=code, prf_dbm=f"{prf_dbm:g}", tstep_max=f"{2 * step_scale:g}p")
+def mixer_gain(folder, header, netlist, code, vdd, temp, prf_dbm=-40.0, step_s=None):
+    """Conversion gain in dB of one mixer transient, at the testbench's largest time step unless step_s is given."""
+    step_ps = 1e12 * (mixer_step_s() if step_s is None else step_s)
+    name = f"mixer_code{code}_{vdd:g}v_{temp:g}c_{prf_dbm:g}dbm_step{step_ps:g}p".replace("-", "m")
+    body = mixer_body(netlist, code=code, prf_dbm=f"{prf_dbm:g}", tstep_max=f"{step_ps:g}p")
     table = run_table(folder, name, f"mixer transient, code {code}, {vdd:g} V, {temp:g} C", corner_header(header, vdd, temp),
                       netlist, body, SAVED)
     time = table["time"]
@@ -33,7 +35,7 @@ def main():
         return mixer_gain(folder, header, netlist, code, at_vdd, at_temp)
 
     # Search at 27 C and 1.8 V
-    search = bisect_code(gain_of, NOMINAL_GAIN_DB)
+    search = walk_code(gain_of, NOMINAL_GAIN_DB)
     for code, gain in sorted(search.tried.items()):
         print(f"search_code{code}_db = {gain:.6g}")
 
