@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout mixer test codes levels compression two-tone level-sweep step op-step op-settling tian cm-step quad-gaps drift bias crossings noise budget cmfb-taps model model-codes plots area if-offset s11-band if-response temperature lock clean
+.PHONY: layout mixer test codes codes-hot mismatch-hot levels compression two-tone level-sweep step op-step op-settling tian cm-step quad-gaps drift bias crossings noise budget cmfb-taps model model-codes plots area if-offset s11-band if-response temperature lock clean
 
 # Mixer bench at the typical corner, on the drawn core: gain at codes 3 and 7, supply current
 mixer: layout
@@ -44,6 +44,18 @@ RECORD = @mkdir -p runs; set -o pipefail; \
 
 codes: BENCH = codes --corner tt,ss_cold,ff_hot --at temp=27 --at vdd=1.8
 codes: ABOUT = trim codes 0 to 7 at 27 C and 1.8 V
+
+# The codes and a mismatch run where the load carries the most current
+codes-hot: layout
+	@mkdir -p runs; set -o pipefail; \
+	{ echo "# made by make $@: trim codes 0 to 7 at ff, 85 C and 1.71 V, extracted core"; \
+	  signoff sim signoff/gaymix.toml codes --corner ff_hot --at temp=85 --at vdd=1.71 --out build/codes_hot; } \
+	  | tee runs/codes_hot.txt
+mismatch-hot: layout
+	@mkdir -p runs; set -o pipefail; \
+	{ echo "# made by make $@: trim bench over 10 mismatch samples at ff, 85 C and 1.71 V (code picked at 27 C and 1.8 V for each sample), extracted core"; \
+	  signoff sim signoff/gaymix.toml trim --corner ff_hot --samples 10 --at temp=85 --at vdd=1.71 -j 4 --out build/mismatch_hot; } \
+	  | tee runs/mismatch_hot.txt
 levels: BENCH = levels --corner tt
 levels: ABOUT = gain at -40 and -50 dBm, tt, code 3
 step: BENCH = step --corner tt,ss_cold,ff_hot -j 2

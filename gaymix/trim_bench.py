@@ -8,9 +8,8 @@ from gaymix.deck import corner_header, mixer_body, mixer_step_s, run_table, sign
 from gaymix.gain import conversion_gain_db
 from gaymix.trim import walk_code
 
-# Gain at tt, 1.8 V, 27 C and code 3 with the extracted core, from the mixer bench at a
-# 2 ps step (8.8958 dB). At its 4 ps step the bench reads 8.8999 dB, inside trim_target.
-NOMINAL_GAIN_DB = 8.896
+# Gain at tt, 1.8 V, 27 C and code 3 with the extracted core, from the mixer bench (`make`)
+NOMINAL_GAIN_DB = 8.7254
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
 SAVED = ["v(portp)", "v(portn)", "v(ifp)", "v(ifn)"]

@@ -9,6 +9,15 @@ TRIM = "signoff/spec/trim"
 VALUES = "signoff/spec/values.csv"
 
 
+# The budget case was written against a nominal gain of 8.896 dB.
+CASE_NOMINAL_DB = 8.896
+
+
+@pytest.fixture(autouse=True)
+def case_nominal(monkeypatch):
+    monkeypatch.setattr(budget, "NOMINAL_GAIN_DB", CASE_NOMINAL_DB)
+
+
 @pytest.fixture
 def case(tmp_path, cases):
     folder = tmp_path / "budget"

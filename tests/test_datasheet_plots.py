@@ -4,6 +4,7 @@ import sys
 import pytest
 
 from gaymix.records import RecordError
+from gaymix.trim_bench import NOMINAL_GAIN_DB
 
 PORT_DBV = -6.9897  # peak volts in dB at the matched 100 ohm port for 0 dBm available
 
@@ -42,7 +43,7 @@ def test_gain_vs_code(plots, records):
     assert [one.label for one in chart.curves] == ["tt", "ss_cold", "ff_hot"]
     assert list(curve(chart, "ff_hot").x) == list(range(8))
     assert list(curve(chart, "ff_hot").y) == pytest.approx([6.6 + 0.5 * code for code in range(8)])
-    assert chart.horizontals[0][0] == pytest.approx(8.896)
+    assert chart.horizontals[0][0] == pytest.approx(NOMINAL_GAIN_DB)
 
 
 def test_gain_vs_temperature(plots, records):
@@ -51,7 +52,7 @@ def test_gain_vs_temperature(plots, records):
     hot = curve(chart, "ff_hot, 1.71 V, code 5")
     assert (list(hot.x), list(hot.y)) == ([-40.0, 85.0], [9.5, 8.1])
     assert curve(chart, "tt, 1.89 V, code 3").style != curve(chart, "tt, 1.71 V, code 3").style
-    assert chart.band[:2] == pytest.approx((7.896, 9.896))
+    assert chart.band[:2] == pytest.approx((NOMINAL_GAIN_DB - 1, NOMINAL_GAIN_DB + 1))
 
 
 def test_if_response(plots, records):
