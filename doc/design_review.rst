@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work, and a second reading of the plan
 and the specification added three cases (R1 to R3 below). The first circuit as
 built was then read again (F1 to F5, with minor notes M1 to M3), and the plan
-was revised for it (RV1). Each finding is kept here with its severity, the fix
+was revised for it (RV1). The drawn core, the model and the datasheet were read
+a third time (G1 to G6), and the plan was revised again (RV2). Each finding is kept here with its severity, the fix
 taken or the reason for none, and the run or test that covers it. Status is that
 of the run named. Sign-off figures come from ``signoff run signoff/gaymix.toml``
 with the drawn core extracted (capacitance only), recorded in
@@ -258,3 +259,83 @@ runs/signoff_extracted.md, unless the line names the schematic.
        PMOS units are 4/1, not 4/2, since L = 1 keeps pg near 0.5 V at ss_cold.
      - ``make bias`` (every bias current at both supply ends)
      - Recorded in runs/bias.txt.
+   * - G1 trim-saturates-hot
+     - serious
+     - The trim moves the pair's current and the injection together. Each trim
+       pin switches an injection leg a side (a PMOS from vdd and res_high_po
+       units into xp or xn) that carries half the tail step the pin adds, so
+       the quad and the load carry one current at every code. Tail steps are
+       0.075 I_nom over a 0.775 base. The load PMOS has four degeneration legs
+       a side (37.5 ohm) for gate drive at ff 85 C and 1.71 V.
+     - op bench at both supply ends, codes 0, 3 and 7, rows of our own at code 7
+       (cmfb_offset_code7, pmos_saturation_code7, cmfb_drive_code7 and the code
+       7 node budget); ``make codes`` and ``make codes-hot`` (runs/codes.txt,
+       runs/codes_hot.txt)
+     - Steps at 27 C and 1.8 V are 0.45 to 0.25 dB at tt, 0.46 to 0.26 dB at ss
+       and 0.43 to 0.23 dB at ff; at ff, 85 C and 1.71 V they are 0.37 to
+       0.17 dB, 0.74 to 0.86 of their 27 C values (make codes, make codes-hot,
+       extracted core). At code 7 op sits at most 16.6 mV from v_cmref and the
+       CMFB output at least 0.240 V above its tail. The load PMOS comes within
+       0.093 V of its saturation voltage at ff_hot and 1.71 V with the -22 dBm IF
+       swing, against 0.15 V, and is pending (op bench of commit 40056e1,
+       extracted core).
+   * - G2 drift-is-the-lever
+     - serious
+     - The multiplier NMOS run at L = 0.5, a higher inversion level than the
+       RF pair, so the pair's gm rises slightly with temperature and offsets
+       the pair, the load and the drawn core's capacitance. R_B is strings of six
+       and seven segments (about 1.2 kohm) for the same I_nom. The longer
+       multiplier devices also mismatch less: the untrimmed gain's sigma at
+       27 C fell from 0.317 to 0.259 dB over the 10 samples (trim bench).
+     - mixer bench at tt at -40, 27 and 85 C; gain_spread_mismatch at both
+       temperature and supply ends; ``make mismatch-hot`` (10 samples at ff,
+       85 C, 1.71 V)
+     - At tt and 1.8 V the gain at code 3 moves +0.15 and -0.22 dB from 27 C to
+       -40 and 85 C (mixer bench, extracted core), against +0.38 and -0.35 dB
+       before (runs/temperature.txt of the earlier design, mean of the supply
+       ends). gain_spread_mismatch reads -0.665 dB at 85 C and 1.71 V and
+       +0.462 dB at -40 C and 1.89 V (runs/gain_spread_mismatch_attempt4.txt),
+       inside the ±0.7 dB aim. At ff the gain still falls 0.80 dB from 27 C and
+       1.8 V to 85 C and 1.71 V at code 4, which leaves gain_spread met with
+       little margin there. The budget script still takes the temperature term
+       as the remainder; its rework has not been done.
+   * - G3 lo-drive-window
+     - moderate
+     - The v_locm clamp diode is 12 um instead of 6 um, and the gate-voltage row
+       is taken with the LO 1 dB above 0 dBm. The replica's stand-in for M1's
+       Vds is still an I_B R drop.
+     - op bench row lo_gate_peak (LO at +1 dBm) at both supply ends
+     - Met: 1.9425 V at ss_hot and 1.89 V (op bench of commit 40056e1). The gain
+       with the LO 3 dB under its nominal drive has not been run.
+   * - G4 newcomer-make
+     - moderate
+     - ``make`` with no target builds the layout and runs the mixer bench at tt,
+       and every target that simulates the drawn core builds the layout first.
+     - a fresh clone's ``make``
+     - Done: a fresh clone printed gain_db after building the layout.
+   * - G5 unbacked-claims
+     - minor
+     - The README and the datasheet take the trim step, the spread and the
+       supply current from named runs.
+     - the README and the datasheet against runs/
+     - The README's results and the new rows name the runs that made them. The
+       datasheet's curves and figures are still those of the earlier design and
+       say so.
+   * - G6 ci-time
+     - minor
+     - signoff/core.toml's row runs one transient at code 3; the mixer deck's
+       IF band runs are a bench of their own; the largest time step is 4 ps
+       (0.004 dB from 2 ps, within the 0.02 dB of the halving test); the op bench
+       settles nine IF periods; the trim search walks from code 3.
+     - ``make step``, ``make op-step``, ``make op-settling`` (runs/); CI's
+       sign-off run with each ngspice run's time logged
+     - See the CI time in the README.
+   * - RV2 plan-revision
+     - none, a change
+     - The architecture changed with G1 to G3: injection switched with the trim
+       (no fixed injection), tail steps of 0.075 I_nom, the multiplier at
+       L = 0.5 on a 1.2 kohm R_B, four degeneration legs, a stronger v_locm
+       clamp and inverters for the leg switches in the bias. The core gained
+       three pins (trim2_n, trim1_n, trim0_n) and is 96.0 x 190.4 um.
+     - every row of the sign-off run on the extracted core
+     - The nominal gain is 8.73 dB on the extracted core (mixer bench at tt).

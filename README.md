@@ -5,9 +5,12 @@ receiver of a multiband-OFDM UWB radio. It converts 3.168 to 3.696 GHz against a
 3.696 GHz LO to a 264 MHz IF, runs from 1.71 to 1.89 V over -40 to 85 C, and holds
 its conversion gain near a nominal value after a 3-bit trim of the RF pair's
 current. The RF pair's gm is raised by resistive current injection: res_high_po
-resistors from vdd feed part of the pair's current into the quad's source nodes, so
-the quad and the load carry less current and keep their headroom. Only nfet_01v8,
-pfet_01v8, res_high_po and cap_mim_m3_1 are used.
+legs from vdd feed part of the pair's current into the quad's source nodes, so
+the quad and the load carry less current and keep their headroom. Each trim pin
+switches one leg a side, which carries half of the tail step that the pin adds,
+so the trim moves the pair's current and the quad and the load carry the same
+current at every code. Only nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1
+are used.
 
 The datasheet is [doc/datasheet.md](doc/datasheet.md), with its rows table in
 [doc/datasheet_rows.md](doc/datasheet_rows.md).
@@ -17,7 +20,7 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md), with its rows table in
 ```
                       +------------------------- core --------------------------+
  RF 2 x 50 ohm        | gm_pair   M1/M2 on tail M0, R_T 2 x 50 ohm to vg_rf,    |
- --> T-match -------->|           R_inj from vdd to xp and xn                   |
+ --> T-match -------->|           R_inj legs from vdd to xp and xn, switched    |
                       |              | xp, xn                                   |
  LO 2 x 50 ohm        | quad      M3-M6, R_LO from v_locm                       | op, on
  --> L-match -------->|              |                                          |-------+
@@ -26,7 +29,7 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md), with its rows table in
                                                                                         v
  trim2..0 --> bias   cascoded beta multiplier on R_B (R_L's width), ifbuf x 2 (source followers)
                      start-up, trim legs, replicas                      | ifp, ifn
-                     (vg_rf nb_tail v_locm v_cmref nb_cm nb_sf)         v  1 kohm || 200 fF
+                     (vg_rf nb_tail v_locm v_cmref nb_cm nb_sf trim2..0_n)  v  1 kohm || 200 fF
 ```
 
 The cells are hand-written SPICE subcircuits in cells/: gm_pair, quad, load,
@@ -39,7 +42,8 @@ T-match and L-match are lumped bench fixtures with Q = 10 in benches/match/.
 | rfp, rfn | gaymix | RF input, 100 ohm differential behind the T-match |
 | lop, lon | gaymix | LO input behind the L-match, 0 dBm available |
 | ifp, ifn | gaymix | IF outputs, each for 1 kohm and 200 fF |
-| trim2, trim1, trim0 | gaymix | static trim code, tail current I_nom (0.7 + 0.1 code), code 3 nominal |
+| trim2, trim1, trim0 | gaymix | static trim code, tail current I_nom (0.775 + 0.075 code), code 3 nominal |
+| trim2_n, trim1_n, trim0_n | core, bias | the trim pins inverted in the bias, gates of the injection legs' PMOS switches |
 | cm_s, cm_sense | core, load | CMFB sense node and OTA sense gate, joined in gaymix, apart in the stability bench |
 
 ## Layout
