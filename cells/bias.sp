@@ -3,13 +3,13 @@
 
 * BETA MULTIPLIER
 * At L = 0.5 the multiplier runs at a higher inversion level than the RF
-* pair, which gives the pair's gm a small positive temperature coefficient.
-* It offsets what the pair, the load and the drawn core's capacitance lose
-* hot: at the pair's L of 0.25 the trimmed gain of the drawn core fell 0.73 dB
-* from -40 to 85 C at tt, and at 0.5 it falls 0.37 dB. Both NMOS sit under cascodes at the same Vds, near
-* 0.3 V, so neither DIBL nor the supply moves the current; uncascoded, it rose
-* 6% from 1.71 to 1.89 V. The branches run 70 uA on two fingers of xmn1, whose
-* area sets the untrimmed gain mismatch.
+* pair, which gives the pair's gm a small positive temperature coefficient
+* that offsets what the pair, the load and the drawn core's capacitance lose
+* hot. With the multiplier at the pair's L of 0.25 the drawn core's gain at tt
+* fell about 0.73 dB from -40 to 85 C; at 0.5 it falls 0.37 dB. Both NMOS sit
+* under cascodes at the same Vds, near 0.3 V, so neither DIBL nor the supply
+* moves the current; uncascoded, it rose 6% from 1.71 to 1.89 V. The branches
+* run 70 uA on two fingers of xmn1, whose area sets the untrimmed gain mismatch.
 xmn1 s1 n1 vss vss sky130_fd_pr__nfet_01v8 w=6.16 l=0.5 nf=2 ad=0.8932 as=1.7864 pd=6.74 ps=13.48
 * K = 4 in fingers of xmn1
 xmn2 s2 n1 rb vss sky130_fd_pr__nfet_01v8 w=24.64 l=0.5 nf=8 ad=3.5728 as=4.466 pd=26.96 ps=33.7
@@ -83,7 +83,7 @@ xmpt2 dt2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=12 ad=6.96 as=8.12 pd=5
 xmct2 leg2 vpc dt2 vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 * The switches pass into nb_tail at 0.9 V with a 1.71 V gate, so at ss -40 C
 * they sit near threshold. At 1 uA/um their drop pushed the leg cascodes out of
-* saturation and code 7 moved 2.6% over the supply; they now run at 0.33 uA/um.
+* saturation and code 7 moved 2.6% over the supply; they now run at 0.25 uA/um.
 xmsw0 leg0 trim0 nb_tail vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xmsw1 leg1 trim1 nb_tail vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 xmsw2 leg2 trim2 nb_tail vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06

@@ -5,7 +5,10 @@ The plan was reviewed before any design work, and a second reading of the plan
 and the specification added three cases (R1 to R3 below). The first circuit as
 built was then read again (F1 to F5, with minor notes M1 to M3), and the plan
 was revised for it (RV1). The drawn core, the model and the datasheet were read
-a third time (G1 to G6), and the plan was revised again (RV2). Each finding is kept here with its severity, the fix
+a third time (G1 to G6), and the plan was revised again (RV2). The status of DR1
+to M3 is that of the design before RV2, in the run each names; G1 to RV2 give
+the present design's, from the clean-clone CI of f679eeb unless they name
+another run. Each finding is kept here with its severity, the fix
 taken or the reason for none, and the run or test that covers it. Status is that
 of the run named. Sign-off figures come from ``signoff run signoff/gaymix.toml``
 with the drawn core extracted (capacitance only), recorded in
@@ -274,11 +277,11 @@ runs/signoff_extracted.md, unless the line names the schematic.
      - Steps at 27 C and 1.8 V are 0.45 to 0.25 dB at tt, 0.46 to 0.26 dB at ss
        and 0.43 to 0.23 dB at ff; at ff, 85 C and 1.71 V they are 0.37 to
        0.17 dB, 0.74 to 0.86 of their 27 C values (make codes, make codes-hot,
-       extracted core). At code 7 op sits at most 16.6 mV from v_cmref and the
+       extracted core). At code 7 op sits at most 16.8 mV from v_cmref and the
        CMFB output at least 0.240 V above its tail. The load PMOS comes within
-       0.093 V of its saturation voltage at ff_hot and 1.71 V with the -22 dBm IF
-       swing, against 0.15 V, and is pending (op bench of commit 40056e1,
-       extracted core).
+       0.093 V of its saturation voltage at ff_hot and 1.71 V (0.131 V at
+       ss_hot) with the -22 dBm IF swing, against 0.15 V, and is pending
+       (signoff run in the clean-clone CI of f679eeb, extracted core).
    * - G2 drift-is-the-lever
      - serious
      - The multiplier NMOS run at L = 0.5, a higher inversion level than the
@@ -294,10 +297,15 @@ runs/signoff_extracted.md, unless the line names the schematic.
        -40 and 85 C (mixer bench, extracted core), against +0.38 and -0.35 dB
        before (runs/temperature.txt of the earlier design, mean of the supply
        ends). gain_spread_mismatch reads -0.665 dB at 85 C and 1.71 V and
-       +0.462 dB at -40 C and 1.89 V (runs/gain_spread_mismatch_attempt4.txt),
-       inside the ±0.7 dB aim. At ff the gain still falls 0.80 dB from 27 C and
-       1.8 V to 85 C and 1.71 V at code 4, which leaves gain_spread met with
-       little margin there. The budget script still takes the temperature term
+       +0.462 dB at -40 C and 1.89 V (runs/gain_spread_mismatch_attempt4.txt,
+       and the same in the clean-clone CI of f679eeb), inside the ±0.7 dB aim. At ff the gain still falls 0.80 dB from 27 C and
+       1.8 V to 85 C and 1.71 V at code 4, which leaves gain_spread at
+       -0.88 dB there (CI of f679eeb), and over 10 mismatch samples there the
+       mean less 3 sigma is -1.18 dB (make mismatch-hot), outside the window.
+       The pair's Vds there is 0.03 V above 2 Id/gm in a held operating point,
+       and its gds rises from 1.5 to 2.4 mS from 27 to 85 C (make drift at
+       ff_hot, schematic, scratch): the tail stand-in's I_B R drop rises hot
+       where the pair needs the room. The budget script still takes the temperature term
        as the remainder; its rework has not been done.
    * - G3 lo-drive-window
      - moderate
@@ -305,7 +313,7 @@ runs/signoff_extracted.md, unless the line names the schematic.
        is taken with the LO 1 dB above 0 dBm. The replica's stand-in for M1's
        Vds is still an I_B R drop.
      - op bench row lo_gate_peak (LO at +1 dBm) at both supply ends
-     - Met: 1.9425 V at ss_hot and 1.89 V (op bench of commit 40056e1). The gain
+     - Met: 1.9425 V at ss_hot and 1.89 V (CI of f679eeb). The gain
        with the LO 3 dB under its nominal drive has not been run.
    * - G4 newcomer-make
      - moderate
@@ -329,13 +337,16 @@ runs/signoff_extracted.md, unless the line names the schematic.
        settles nine IF periods; the trim search walks from code 3.
      - ``make step``, ``make op-step``, ``make op-settling`` (runs/); CI's
        sign-off run with each ngspice run's time logged
-     - See the CI time in the README.
+     - The clean-clone .ci/run of f679eeb took 21.0 minutes on 8 cores: gaymix
+       20.3 minutes with 7813 s of user time, 297 ngspice runs of 8591 s in all
+       (scripts/cpu_time.py), against 12347 s at 6dc8ede, while the op bench
+       now runs at both supply ends and once more with the LO up.
    * - RV2 plan-revision
      - none, a change
      - The architecture changed with G1 to G3: injection switched with the trim
        (no fixed injection), tail steps of 0.075 I_nom, the multiplier at
        L = 0.5 on a 1.2 kohm R_B, four degeneration legs, a stronger v_locm
        clamp and inverters for the leg switches in the bias. The core gained
-       three pins (trim2_n, trim1_n, trim0_n) and is 96.0 x 190.4 um.
+       three pins (trim2_n, trim1_n, trim0_n) and is 104.3 x 190.4 um.
      - every row of the sign-off run on the extracted core
      - The nominal gain is 8.73 dB on the extracted core (mixer bench at tt).

@@ -10,8 +10,8 @@ from gaymix.compression import CompressionError, compression_point_dbm, intercep
 from gaymix.deck import SimulationError, corner_header, mixer_body, mixer_settle_s, run_table, signoff_environment
 from gaymix.trim_bench import mixer_gain
 
-# Trimmed codes from the trim bench's search at 27 C and 1.8 V, signoff run on the extracted core
-TRIMMED_CODES = {"ss": 2, "tt": 3, "ff": 5}
+# Trimmed codes from the trim bench's search at 27 C and 1.8 V (clean-clone CI of f679eeb, extracted core)
+TRIMMED_CODES = {"ss": 3, "tt": 3, "ff": 4}
 
 # Both IF tones and both IM3 products lie on a 33 MHz grid, one period of which is the DFT window
 GRID_HZ = 33e6

@@ -54,7 +54,7 @@ build/layout/core.gds. The RF pair is interdigitated ABBA with dummies, the quad
 is a common-centroid 2x2 of unit pairs, R_T, R_inj, R_L and R_S are interleaved
 arrays with dummy ends, and the load PMOS and CMFB inputs are common centroid. RF
 and LO routes are mirrored about the centre line at equal lengths (163.3 um for
-rfp and rfn, 87.6 um for lop and lon). The core is 96.0 x 190.4 um.
+rfp and rfn, 91.8 um for lop and lon). The core is 104.3 x 190.4 um.
 
 ![drawn core](doc/core_layout.png)
 
@@ -65,40 +65,47 @@ and code 3 decks include one circuit, benches/mixer_circuit.sp, which the
 command benches read as well. In
 signoff/gaymix.toml the core carries its layout key, so every row runs on the
 extracted core (capacitance only), while bias and ifbuf stay schematics. The
-extraction adds about 250 fF to each output and costs 0.86 dB of gain at tt,
-and moves the worst S11 from -15.5 to -14.0 dB.
+extraction costs 1.0 dB of gain at tt (8.73 against 9.73 dB on the schematic
+core, mixer bench). The injection legs and their six switches sit in a row of
+their own between the RF pair and the quad, and add about 5 fF of wiring to xp
+and to xn (103.6 and 102.1 fF in all, build/extracted/core.spice).
 
 ## Results
 
 The sign-off figures are from `signoff run signoff/gaymix.toml` (the run that
-`make test` makes) in the clean-clone `.ci/run` of commit ac0872e, recorded in
-runs/signoff_extracted.md. The schematic column
-is `signoff sim` of the same benches with `--schematic` and no mismatch samples,
-recorded in runs/schematic.txt. There the trim bench still trims to the extracted
-core's nominal, so its spread rows are not comparable, and the operating bench,
-which probes the drawn core's flat nets, is not run. Rows marked pending are on
-the open list,
+`make test` makes) in the clean-clone `.ci/run` of commit f679eeb, recorded in
+runs/signoff_extracted.md. That run took 21.0 minutes on 8 cores, with 297
+ngspice runs of 8591 s in all (scripts/cpu_time.py), and signoff/core.toml
+signed off (SIGNOFF PASS). Rows marked pending are on the open list,
 signoff/pending. signoff's own table words every status as "on the schematic";
 the core there is extracted, which its notes confirm (a `tool:` row in the open
-list).
+list). The schematic core column is from scratch runs of this design
+(`signoff sim --schematic`), not recorded apart from the lines named here.
 
-| Row | Limit | Schematic core, worst | Extracted core, worst, where | Extracted, tt | Status |
-|---|---|---|---|---|---|
-| function_tt, gain at code 3 | at least 6 dB | 9.76 dB | 8.90 dB | 8.90 dB | met |
-| function, gain at code 7 | at least 6 dB | 9.50 dB, ff_hot | 8.68 dB, ff_hot | 10.16 dB | met |
-| gain, trimmed, at 1.71 and 1.89 V | at least 6 dB | 8.33 dB, ff_hot 1.71 V | 8.07 dB, ff_hot 1.71 V | 8.82 / 8.95 dB | met |
-| gain_spread, trimmed | ±1 dB | not comparable | -0.83 dB, ff_hot 1.71 V; +0.61 dB, ff_cold 1.89 V | -0.08 / +0.05 dB | met |
-| gain_spread_mismatch, 3 sigma of 10 samples | ±1 dB | not run | +1.020 dB, tt -40 C 1.89 V | | pending, 3 attempts |
-| gain_spread_untrimmed (printed) | none | not comparable | -1.26 dB, ff_hot 1.71 V | -0.08 / +0.05 dB | printed |
-| s11, 3.168 to 3.696 GHz | at most -9 dB | -15.53 dB, ff_cold | -13.98 dB, ff_cold | -14.56 dB | met |
-| p1db, model, trimmed code | at least -22 dBm | | -13.14 dBm, ss_cold | -11.07 dBm | met |
-| iip3, model, trimmed code | at least -12 dBm | | -3.51 dBm, ss_cold | -1.43 dBm | met |
-| model_agreement, gain at code 3 | at most 0.5 dB | | 0.049 dB, ff_cold | 0.020 dB | met |
-| supply_current, code 7 | at most 12 mA | | | 7.99 mA (10.52 mA at ff_hot, 1.89 V) | met |
-| cmfb_stability, codes 0 and 7 | at least 45 deg | 72.0 deg, ff_cold | 72.3 deg, ff_cold | 76.0 deg | met |
-| bias_startup, 1 and 100 us ramps | at most 5 us | | 0.031 us, ss_cold | 0 us | met |
-| nf_dsb (stretch, estimate) | at most 12 dB | | | 14.56 dB | missed, pending |
-| lo_rf_isolation (stretch), 10 samples | at least 40 dB | | 64.6 dB | | met |
+| Row | Limit | Extracted core, worst, where | Extracted, tt | Status |
+|---|---|---|---|---|
+| function_tt, gain at code 3 | at least 6 dB | 8.73 dB (9.73 dB on the schematic core) | 8.73 dB | met |
+| function, gain at code 7 | at least 6 dB | 8.74 dB, ff_hot | 9.81 dB | met |
+| gain, trimmed, at 1.71 and 1.89 V | at least 6 dB | 7.84 dB, ff_hot 1.71 V | 8.65 / 8.78 dB | met |
+| gain_spread, trimmed | ±1 dB | -0.88 dB, ff_hot 1.71 V; +0.15 dB, ss_cold 1.89 V | -0.07 / +0.05 dB | met |
+| gain_spread_mismatch, 3 sigma of 10 samples | ±1 dB | -0.665 dB, tt 85 C 1.71 V; +0.462 dB, tt -40 C 1.89 V | | met |
+| gain_spread_untrimmed (printed) | none | -1.09 dB, ff_hot 1.71 V | -0.07 / +0.05 dB | printed |
+| s11, 3.168 to 3.696 GHz | at most -9 dB | -14.05 dB, ss_hot | | met |
+| p1db, model, trimmed code | at least -22 dBm | -12.87 dBm, ss_cold | | met |
+| iip3, model, trimmed code | at least -12 dBm | -3.24 dBm, ss_cold | | met |
+| model_agreement, gain at code 3 | at most 0.5 dB | 0.062 dB, ff_cold | | met |
+| supply_current, code 7 | at most 12 mA | 10.94 mA at ff_hot, 1.89 V (mixer bench there) | 7.73 mA | met |
+| cmfb_stability, codes 0 and 7 | at least 45 deg | 75.4 deg, ff_cold | | met |
+| bias_startup, 1 and 100 us ramps | at most 5 us | 0.032 us, ss_cold | 0 us | met |
+| nf_dsb (stretch, estimate) | at most 12 dB | | 14.83 dB | missed, pending |
+| lo_rf_isolation (stretch), 10 samples | at least 40 dB | 64.0 dB | | met |
+
+The trim bench picks code 3 at tt and ss and code 4 at ff. The gain at ff
+falls 0.80 dB from 27 C and 1.8 V to 85 C and 1.71 V at code 4 (runs/codes.txt,
+runs/codes_hot.txt), which is most of the -0.88 dB spread there. Over 10
+mismatch samples at ff, 85 C and 1.71 V, outside CI, the trimmed gain less the
+nominal spans -1.01 to -0.63 dB, and the mean less 3 sigma is -1.18 dB
+(runs/mismatch_hot.txt). The locked mismatch row holds tt's samples only.
 
 Planted faults, each a patch in tests/faults/ that signoff applies to a copy:
 
@@ -110,31 +117,51 @@ Planted faults, each a patch in tests/faults/ that signoff applies to a copy:
 | cmfb_reference_gain, the core's v_cmref pin on nb_tail | trim_target | caught |
 | cmfb_reference, the same patch | p1db | not caught, a listed miss: the model's P1dB stays at -14.9 to -8.8 dBm with op 0.3 V low (CI run of ac0872e, where it still ran); runs with --release only |
 
-Rows of the project's own, from the IF band, trim and operating benches (the
-operating bench at code 3 with the LO running and the RF at -22 dBm):
+Rows of the project's own, from the IF band, trim and operating benches. The
+operating bench runs at both supply ends at codes 0, 3 and 7, which bracket
+every trimmed code, with the LO running and the RF at -22 dBm, and once more at
+code 3 with the LO 1 dB above 0 dBm for the gate peak. It does not run at each
+corner's own trimmed code. Figures from the same sign-off run:
 
-| Row | Limit | Schematic core, worst | Extracted core, worst, where | Extracted, tt | Status |
-|---|---|---|---|---|---|
-| if_flatness, 66 and 528 MHz IF against 264 MHz | at most 1.5 dB | 1.04 dB, ss_hot | 1.48 dB, ss_hot | 1.08 dB | met |
-| trim_target | ±0.05 dB | | | -0.0002 dB | met |
-| quad_current, per side | at least 0.9 mA | not run | 1.00 mA, ss_cold | 1.48 mA | met |
-| quad_current_code0 | at least 0.2 mA | | 0.58 mA, ss_cold | | met |
-| quad_headroom, least op - xp | at least 0.25 V | not run | 0.212 V, ss_hot | 0.235 V | pending |
-| pair_headroom, least xp - tail | at least 0.25 V | not run | 0.289 V, ff_cold | 0.317 V | met |
-| tail_headroom | at least 0.25 V | not run | 0.193 V, ff_cold | 0.244 V | pending |
-| lo_gate_peak | at most 1.95 V | | 1.908 V, ss_hot | 1.798 V | met |
-| pmos_headroom | at least 0.35 V | | 0.390 V, ss_hot | 0.522 V | met |
-| if_dc | at least 0.3 V | not run | 0.292 V, ss_cold | 0.356 V | pending |
+| Row | Limit | Extracted core, worst, where | Extracted, tt | Status |
+|---|---|---|---|---|
+| if_flatness, 66 and 528 MHz IF against 264 MHz | at most 1.5 dB | 1.47 dB, ss_hot | 1.07 dB | met |
+| trim_target | ±0.05 dB | | -0.0001 dB | met |
+| quad_current, per side, code 3 | at least 0.9 mA | 0.91 mA, ss_cold 1.89 V | | met |
+| quad_current_code0 | at least 0.2 mA | 1.09 mA, ss_cold 1.89 V | | met |
+| quad_headroom, least op - xp | at least 0.25 V | 0.234 V, ss_hot 1.89 V | 0.245 V | pending |
+| pair_headroom, least xp - tail | at least 0.25 V | 0.270 V, ff_hot 1.71 V | | met |
+| tail_headroom | at least 0.25 V | 0.185 V, ss_cold 1.71 V | 0.246 V | pending |
+| lo_gate_peak, LO at +1 dBm | at most 1.95 V | 1.9425 V, ss_hot 1.89 V | | met |
+| pmos_headroom | at least 0.35 V | 0.382 V, ff_hot 1.71 V | | met |
+| if_dc | at least 0.3 V | 0.279 V, ss_cold 1.71 V | 0.357 V | pending |
+| quad_headroom_code7 | at least 0.25 V | 0.224 V, ss_hot 1.89 V | | pending |
+| pair_headroom_code7 | at least 0.25 V | 0.284 V, ff_hot 1.71 V | | met |
+| tail_headroom_code7 | at least 0.25 V | 0.172 V, ss_cold 1.71 V | | pending |
+| pmos_headroom_code7 | at least 0.35 V | 0.382 V, ss_hot 1.71 V | | met |
+| if_dc_code7 | at least 0.3 V | 0.280 V, ss_cold 1.71 V | | pending |
+| cmfb_offset_code7, op or on against v_cmref | at most 20 mV | 16.8 mV, ff_hot 1.71 V | 2.9 mV | met |
+| pmos_saturation_code7, least Vsd less Vdsat | at least 0.15 V | 0.093 V, ff_hot 1.71 V; 0.131 V, ss_hot 1.71 V | 0.207 V | pending |
+| cmfb_drive_code7, OTA output above its tail | at least 0.2 V | 0.240 V, ff_cold 1.71 V | | met |
 
-Runs outside CI, all at code 3 unless named, with the extracted core unless they
-say schematic:
+Runs outside CI on this design, with the extracted core:
+
+| Check | Result | Run |
+|---|---|---|
+| gain over codes 0 to 7, 27 C, 1.8 V | -1.19 to +1.09 dB about code 3 at tt; steps of 0.45 to 0.25 dB at tt, 0.46 to 0.26 dB at ss and 0.43 to 0.23 dB at ff | make codes |
+| gain over codes 0 to 7 at ff, 85 C, 1.71 V | steps of 0.37 to 0.17 dB, 0.74 to 0.86 of the 27 C steps | make codes-hot |
+| trimmed gain over 10 mismatch samples at ff, 85 C, 1.71 V | mean -0.80 dB, 3 sigma 0.38 dB, -1.18 dB at the mean less 3 sigma | make mismatch-hot |
+| gain_spread_mismatch, attempt 4 | -0.665 dB (tt, 85 C, 1.71 V) | runs/gain_spread_mismatch_attempt4.txt |
+
+The runs below were made on the earlier design (a fixed 2 kohm injection a
+side, tail steps of 0.1 I_nom, the multiplier at L = 0.25, three R_S legs) and
+have not been made again on this one:
 
 | Check | Result | Run |
 |---|---|---|
 | drift terms at every corner and both supply ends (schematic) | supply moves the gain 0.03 to 0.19 dB; from -40 to 85 C at 1.71 V it falls 0.88 dB at ff and 0.46 dB at ss; the output pole sits at 750 MHz or above | make drift |
 | bias currents over the supply (schematic) | every current within 0.1%, the v_locm leg within 0.9%; 0.42 mA at tt | make bias |
 | quad current over the LO period (schematic) | one side falls to 3.5 uA at ss_cold and lies below the RF current peak for 34% of the period; above 0.6 mA at ff_hot | make quad-gaps |
-| gain over codes 0 to 7, 27 C, 1.8 V | -1.56 to +1.27 dB about code 3 at tt, -1.55 to +1.20 dB at ff_hot, steps of 0.21 to 0.64 dB | make codes |
 | gain at -40 and -50 dBm | differ by 0.0011 dB | make levels |
 | gain at the mixer testbench's 4 ps largest step against 2 ps, tt, ss_cold and ff_hot | 0.0033 to 0.0040 dB higher | make step |
 | op figures at the op bench's 4 ps largest step against 2 ps, tt, ss_cold and ff_hot | within 0.63 mV and 0.38 uA | make op-step |
@@ -164,7 +191,8 @@ say schematic:
     make layout   # the core's GDS under build/layout
     make plots    # the datasheet's curves and rows table, from runs/ and build/signoff/gaymix
 
-`make codes`, `make levels`, `make step`, `make op-step`, `make op-settling`,
+`make codes`, `make codes-hot`, `make mismatch-hot`, `make levels`, `make step`,
+`make op-step`, `make op-settling`,
 `make compression`, `make tian`, `make cm-step`, `make drift`, `make bias`,
 `make quad-gaps`, `make crossings`, `make noise`, `make if-offset`,
 `make s11-band`, `make if-response` and `make temperature`, `make model`,
