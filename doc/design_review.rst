@@ -139,7 +139,8 @@ runs/signoff_extracted.md, unless the line names the schematic.
        4 ps step and the shorter op settling, the ngspice time is estimated at
        6200 s for 303 runs (13300 s for the 337 runs before, by the same
        estimate): each bench timed once at tt, times the runs that signoff makes.
-       No CI run has been made with them yet. The step moves the gain by 0.0033
+       The clean-clone CI of f679eeb, with them and the changed design, made 297
+       runs of 8591 s (G6). The step moves the gain by 0.0033
        to 0.0040 dB and the op figures by at most 0.63 mV, and the op figures
        after the shorter settling lie within 0.37 mV and 0.45 uA of those after
        49.24 ns (runs/step.txt, runs/op_step.txt, runs/op_settling.txt).
