@@ -685,7 +685,9 @@ foreach {inst side} {p00 1 p01 -1 p10 1 p11 -1} {
 set legs [expr {2 * [dict get $res rs legs]}]
 # A leg's drop crosses the other net's track and runs beside the PMOS source
 # drops and the pgate and cm_s risers, so it moves along its pad until it
-# clears all of them.
+# clears all of them in x. A leg that finds no such place keeps its centre,
+# where the spans it meets may lie at other heights; DRC and LVS judge it
+# (the fourth leg does so today).
 proc clear_of {x w others} {
     foreach {x0 x1} $others {
         if {$x + $w / 2.0 + 0.4 > $x0 && $x - $w / 2.0 - 0.4 < $x1} {return 0}
@@ -697,9 +699,9 @@ for {set i 1} {$i <= $legs} {incr i} {
     set other [expr {$i % 2 ? "source_n" : "source_p"}]
     set t [pin_of rs bot$i]
     set room [expr {([lindex $t 1] - [lindex $t 0]) / 2.0 - 0.6}]
+    set others [concat [dict get $spans $other] [dict get $spans $net] [dict get $spans pgate] [dict get $spans cm_s]]
     set x [mid $t]
     foreach shift {0 0.5 -0.5 1.0 -1.0 1.5 -1.5 2.0 -2.0} {
-        set others [concat [dict get $spans $other] [dict get $spans $net] [dict get $spans pgate] [dict get $spans cm_s]]
         if {abs($shift) <= $room && [clear_of [expr {[mid $t] + $shift}] 1.0 $others]} {
             set x [expr {[mid $t] + $shift}]
             break
