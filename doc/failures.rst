@@ -265,8 +265,9 @@ With four R_S legs a side, one leg's m3 drop to its track landed on a PMOS
 source drop of the other net, which crosses the same channel, and LVS found one
 net too few. Moved clear of those drops, one leg then sat under 0.3 um from the
 pgate riser (m3.2 in KLayout and Magic). Each leg's drop now moves along its pad
-until it clears the other net's drops, its own net's and the pgate and cm_s
-risers (``signoff run signoff/core.toml --only drc,lvs``: both pass).
+until it clears, in x, the other net's drops, its own net's and the pgate and
+cm_s risers; the fourth leg finds no such place and keeps its centre, which DRC
+and LVS accept (``signoff run signoff/core.toml --only drc,lvs``: both pass).
 
 A steeper multiplier starved the quad at ss -40 C and 1.89 V
 ------------------------------------------------------------
