@@ -34,8 +34,8 @@ rslon slon lon_s 50
 xlm lop_s lon_s lop lon l_match
 
 * MIXER AS IN GAYMIX
-xcore vdd 0 rfp rfn lop lon op on vg_rf nb_tail v_locm v_cmref nb_cm cm_s cm_s trim2_n trim1_n trim0_n core
-xbias vdd_bias 0 trim2 trim1 trim0 vg_rf nb_tail v_locm v_cmref nb_cm nb_sf trim2_n trim1_n trim0_n bias
+xcore vdd 0 rfp rfn lop lon op on vg_rf nb_tail v_locm v_cmref nb_cm cm_s cm_s inj2 inj1 inj0 core
+xbias vdd_bias 0 trim2 trim1 trim0 vg_rf nb_tail v_locm v_cmref nb_cm nb_sf inj2 inj1 inj0 bias
 xbufp vdd 0 op ifp nb_sf ifbuf
 xbufn vdd 0 on ifn nb_sf ifbuf
 cw_vgrf vg_rf 0 10f

@@ -11,8 +11,8 @@ vdd vdd 0 {vdd}
 
 * MIXER
 * as in the top level, except that cm_s and cm_sense meet through vinj
-xcore vdd 0 rf_p rf_n lo_p lo_n op on vg_rf nb_tail v_locm v_cmref nb_cm cm_s cm_sense trim2_n trim1_n trim0_n core
-xbias vdd 0 trim2 trim1 trim0 vg_rf nb_tail v_locm v_cmref nb_cm nb_sf trim2_n trim1_n trim0_n bias
+xcore vdd 0 rf_p rf_n lo_p lo_n op on vg_rf nb_tail v_locm v_cmref nb_cm cm_s cm_sense inj2 inj1 inj0 core
+xbias vdd 0 trim2 trim1 trim0 vg_rf nb_tail v_locm v_cmref nb_cm nb_sf inj2 inj1 inj0 bias
 xbufp vdd 0 op ifp nb_sf ifbuf
 xbufn vdd 0 on ifn nb_sf ifbuf
 cw_vgrf vg_rf 0 10f

@@ -1,5 +1,5 @@
 * Constant-gm bias with start-up, tail trim and replica references
-.subckt bias vdd vss trim2 trim1 trim0 vg_rf nb_tail v_locm v_cmref nb_cm nb_sf trim2_n trim1_n trim0_n
+.subckt bias vdd vss trim2 trim1 trim0 vg_rf nb_tail v_locm v_cmref nb_cm nb_sf inj2 inj1 inj0
 
 * BETA MULTIPLIER
 * At L = 0.5 the multiplier runs at a higher inversion level than the RF
@@ -93,14 +93,33 @@ xmt nd nb_tail vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20
 * at the tail's voltage at every code, which removes a 6% Vds error from the mirror.
 xmtc nb_tail vg_rf nd vss sky130_fd_pr__nfet_01v8 w=9 l=0.25 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
 
-* INJECTION SWITCH DRIVE
-* The core's injection legs switch on PMOS, so each trim pin is inverted here.
-xmip0 trim0_n trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmin0 trim0_n trim0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmip1 trim1_n trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmin1 trim1_n trim1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmip2 trim2_n trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmin2 trim2_n trim2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* INJECTION LEG GATES
+* A replica of the core's injection legs at a third of trim0's current: six leg
+* units in series over one leg PMOS unit, sunk by 50 uA from the multiplier.
+* Its gate, gj, drives each leg whose pin is high, so every leg carries its
+* share of I_nom. The gate sits near 0.17 V at ss -40 C and 1.71 V. xrjs drops
+* about 0.5 V, which holds the replica's drain near xp's voltage, since the
+* legs' PMOS at L = 0.25 still read 5% of current per 0.5 V of drain voltage.
+xrj1 vdd rj1 vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+xrj2 rj1 rj2 vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+xrj3 rj2 rj3 vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+xrj4 rj3 rj4 vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+xrj5 rj4 rj5 vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+xrj6 rj5 sj vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+xmjr dj gj sj vdd sky130_fd_pr__pfet_01v8 w=7 l=0.25 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
+xrjs dj gj vss sky130_fd_pr__res_high_po w=0.35 l=10
+* 50 uA sink at low density, so it stays saturated with gj near 0.17 V
+xmpj djp pg vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+xmcj nj vpc djp vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+xmjd nj nj vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmjs gj nj vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* each pin passes gj to its legs when high and pulls them to vdd when low
+xmjn0 gj trim0 inj0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmjp0 inj0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmjn1 gj trim1 inj1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmjp1 inj1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmjn2 gj trim2 inj2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmjp2 inj2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NB_CM AND NB_SF
 * 20 uA into one finger of the CMFB tail
@@ -141,6 +160,11 @@ xrx xr tr vss sky130_fd_pr__res_high_po w=1.41 l=37.1
 xmcx xr xr vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * DECOUPLING
+* gates of the injection legs to vdd, which their sources ride on
+xcj gj vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcj0 inj0 vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xcj1 inj1 vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xcj2 inj2 vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xcc v_cmref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcq v_locm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xct nb_tail vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20

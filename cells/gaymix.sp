@@ -1,7 +1,7 @@
 * GAYMIX top level
 .subckt gaymix vdd vss rfp rfn lop lon ifp ifn trim2 trim1 trim0
-xcore vdd vss rfp rfn lop lon op on vg_rf nb_tail v_locm v_cmref nb_cm cm_s cm_s trim2_n trim1_n trim0_n core
-xbias vdd vss trim2 trim1 trim0 vg_rf nb_tail v_locm v_cmref nb_cm nb_sf trim2_n trim1_n trim0_n bias
+xcore vdd vss rfp rfn lop lon op on vg_rf nb_tail v_locm v_cmref nb_cm cm_s cm_s inj2 inj1 inj0 core
+xbias vdd vss trim2 trim1 trim0 vg_rf nb_tail v_locm v_cmref nb_cm nb_sf inj2 inj1 inj0 bias
 xbufp vdd vss op ifp nb_sf ifbuf
 xbufn vdd vss on ifn nb_sf ifbuf
 

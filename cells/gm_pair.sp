@@ -1,5 +1,5 @@
 * RF transconductance pair with resistive current injection
-.subckt gm_pair vdd vss rfp rfn xp xn vg_rf nb_tail trim2_n trim1_n trim0_n
+.subckt gm_pair vdd vss rfp rfn xp xn vg_rf nb_tail inj2 inj1 inj0
 
 * RF PAIR
 * 180/0.25 in 36 fingers: 2 mA each at gm near 25 mS, in moderate inversion,
@@ -29,31 +29,36 @@ xcg vg_rf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * INJECTION
 * Each trim step adds to the pair half its tail step and lands the same
 * current here, so the quad and the load carry one current at every code.
-* A fixed injection let every step pile into the quad and the load, which ran
-* out of room at ff 85 C and 1.71 V, where the upper codes stopped adding gain.
-* Unit legs of about 3.3 kohm: trim0 is two in series, trim1 one, trim2 two
-* in parallel. Code 0 injects nothing, which leaves the quad its floor at
-* ss -40 C, where the pair current is lowest.
+* Each leg is res_high_po from vdd over a PMOS whose gate the bias sets from
+* a replica leg at a third of trim0's current, so the leg carries a fixed share
+* of I_nom at every corner and supply. A leg of resistor alone carried
+* (vdd - xp)/R, which moved the quad current by 37% over the codes at ss -40 C.
+* The resistor takes about 0.24 V and the PMOS the rest: gm R near 2.5, so
+* the leg's noise stays near the resistor's. Units of about 780 ohm: trim0 is
+* two in series, trim1 one, trim2 two in parallel. The PMOS run at 3.5 um
+* fingers like the replica's, L = 0.25 for output resistance against the
+* 2 LO ripple at xp; their drains, the inner stripes, are the only cap added
+* to xp. A leg whose pin is low has its gate at vdd. Code 0 injects nothing.
 
-* trim0 legs
-xms0p s0p trim0_n vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xri0p1 s0p i0p vss sky130_fd_pr__res_high_po w=1.41 l=13.3
-xri0p2 i0p xp vss sky130_fd_pr__res_high_po w=1.41 l=13.3
-xms0n s0n trim0_n vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xri0n1 s0n i0n vss sky130_fd_pr__res_high_po w=1.41 l=13.3
-xri0n2 i0n xn vss sky130_fd_pr__res_high_po w=1.41 l=13.3
+* trim0 legs, 150 uA at tt
+xri0p1 vdd i0p vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+xri0p2 i0p s0p vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+xmi0p xp inj0 s0p vdd sky130_fd_pr__pfet_01v8 w=21 l=0.25 nf=6 ad=3.045 as=4.06 pd=22.74 ps=30.32
+xri0n1 vdd i0n vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+xri0n2 i0n s0n vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+xmi0n xn inj0 s0n vdd sky130_fd_pr__pfet_01v8 w=21 l=0.25 nf=6 ad=3.045 as=4.06 pd=22.74 ps=30.32
 
-* trim1 legs
-xms1p s1p trim1_n vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xri1p s1p xp vss sky130_fd_pr__res_high_po w=1.41 l=13.3
-xms1n s1n trim1_n vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xri1n s1n xn vss sky130_fd_pr__res_high_po w=1.41 l=13.3
+* trim1 legs, 300 uA
+xri1p vdd s1p vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+xmi1p xp inj1 s1p vdd sky130_fd_pr__pfet_01v8 w=42 l=0.25 nf=12 ad=6.09 as=7.105 pd=45.48 ps=53.06
+xri1n vdd s1n vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+xmi1n xn inj1 s1n vdd sky130_fd_pr__pfet_01v8 w=42 l=0.25 nf=12 ad=6.09 as=7.105 pd=45.48 ps=53.06
 
-* trim2 legs
-xms2p s2p trim2_n vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xri2p1 s2p xp vss sky130_fd_pr__res_high_po w=1.41 l=13.3
-xri2p2 s2p xp vss sky130_fd_pr__res_high_po w=1.41 l=13.3
-xms2n s2n trim2_n vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xri2n1 s2n xn vss sky130_fd_pr__res_high_po w=1.41 l=13.3
-xri2n2 s2n xn vss sky130_fd_pr__res_high_po w=1.41 l=13.3
+* trim2 legs, 600 uA
+xri2p1 vdd s2p vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+xri2p2 vdd s2p vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+xmi2p xp inj2 s2p vdd sky130_fd_pr__pfet_01v8 w=84 l=0.25 nf=24 ad=12.18 as=13.195 pd=90.96 ps=98.54
+xri2n1 vdd s2n vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+xri2n2 vdd s2n vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+xmi2n xn inj2 s2n vdd sky130_fd_pr__pfet_01v8 w=84 l=0.25 nf=24 ad=12.18 as=13.195 pd=90.96 ps=98.54
 .ends gm_pair
