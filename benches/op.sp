@@ -69,6 +69,17 @@ esats_n sats_n 0 xdut.xcore.xload_source_n 0 1
 esatd_n satd_n 0 xdut.on 0 1
 xsat_n satd_n satg_n sats_n vdd sky130_fd_pr__pfet_01v8 w=960 l=0.5 nf=48 ad=139.2 as=145 pd=973.92 ps=1014.5
 
+* RF PAIR REPLICAS
+* Copies of M1 and M2 with their terminals held at the drawn devices' give
+* 2 Id/gm over the LO period, which the extraction cannot.
+epairg_p pairg_p 0 rfp 0 1
+epaird_p paird_p 0 xdut.xcore.xp 0 1
+epairs_p pairs_p 0 xdut.xcore.xpair_tail 0 1
+xpair_p paird_p pairg_p pairs_p 0 sky130_fd_pr__nfet_01v8 w=180 l=0.25 nf=36 ad=26.1 as=27.55 pd=190.44 ps=201.02
+epairg_n pairg_n 0 rfn 0 1
+epaird_n paird_n 0 xdut.xcore.xn 0 1
+xpair_n paird_n pairg_n pairs_p 0 sky130_fd_pr__nfet_01v8 w=180 l=0.25 nf=36 ad=26.1 as=27.55 pd=190.44 ps=201.02
+
 * Nine IF periods of settling, for the common-mode loop and the bias lines, then
 * the two periods that the figures are read over. make op-settling compares the
 * figures with those after 49.24 ns, and make op-step those at half the step.
@@ -76,28 +87,28 @@ xsat_n satd_n satg_n sats_n vdd sky130_fd_pr__pfet_01v8 w=960 l=0.5 nf=48 ad=139
 .param tsettle=34.0909n tstop={tsettle+2*3.78788n}
 .param tstep_max=4p
 .tran 1p {tstop} 0 {tstep_max}
-.save v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair_tail) v(xdut.xcore.xload_source_p) v(xdut.xcore.xload_source_n) v(ifp) v(ifn) v(vdd) i(vrsref) v(xdut.v_cmref) v(xdut.xcore.xload_pgate) v(xdut.xcore.xload_tail) @m.xsat_p.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_n.msky130_fd_pr__pfet_01v8[vdsat]
+.save v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair_tail) v(xdut.xcore.xload_source_p) v(xdut.xcore.xload_source_n) v(ifp) v(ifn) v(vdd) i(vrsref) v(xdut.v_cmref) v(xdut.xcore.xload_pgate) v(xdut.xcore.xload_tail) @m.xsat_p.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_n.msky130_fd_pr__pfet_01v8[vdsat] @m.xpair_p.msky130_fd_pr__nfet_01v8[id] @m.xpair_p.msky130_fd_pr__nfet_01v8[gm] @m.xpair_n.msky130_fd_pr__nfet_01v8[id] @m.xpair_n.msky130_fd_pr__nfet_01v8[gm]
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 run
-wrdata op_code3.txt v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair_tail) v(xdut.xcore.xload_source_p) v(xdut.xcore.xload_source_n) v(ifp) v(ifn) v(vdd) i(vrsref) v(xdut.v_cmref) v(xdut.xcore.xload_pgate) v(xdut.xcore.xload_tail) @m.xsat_p.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_n.msky130_fd_pr__pfet_01v8[vdsat]
+wrdata op_code3.txt v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair_tail) v(xdut.xcore.xload_source_p) v(xdut.xcore.xload_source_n) v(ifp) v(ifn) v(vdd) i(vrsref) v(xdut.v_cmref) v(xdut.xcore.xload_pgate) v(xdut.xcore.xload_tail) @m.xsat_p.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_n.msky130_fd_pr__pfet_01v8[vdsat] @m.xpair_p.msky130_fd_pr__nfet_01v8[id] @m.xpair_p.msky130_fd_pr__nfet_01v8[gm] @m.xpair_n.msky130_fd_pr__nfet_01v8[id] @m.xpair_n.msky130_fd_pr__nfet_01v8[gm]
 alterparam code=0
 reset
 run
-wrdata op_code0.txt v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair_tail) v(xdut.xcore.xload_source_p) v(xdut.xcore.xload_source_n) v(ifp) v(ifn) v(vdd) i(vrsref) v(xdut.v_cmref) v(xdut.xcore.xload_pgate) v(xdut.xcore.xload_tail) @m.xsat_p.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_n.msky130_fd_pr__pfet_01v8[vdsat]
+wrdata op_code0.txt v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair_tail) v(xdut.xcore.xload_source_p) v(xdut.xcore.xload_source_n) v(ifp) v(ifn) v(vdd) i(vrsref) v(xdut.v_cmref) v(xdut.xcore.xload_pgate) v(xdut.xcore.xload_tail) @m.xsat_p.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_n.msky130_fd_pr__pfet_01v8[vdsat] @m.xpair_p.msky130_fd_pr__nfet_01v8[id] @m.xpair_p.msky130_fd_pr__nfet_01v8[gm] @m.xpair_n.msky130_fd_pr__nfet_01v8[id] @m.xpair_n.msky130_fd_pr__nfet_01v8[gm]
 alterparam code=7
 reset
 run
-wrdata op_code7.txt v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair_tail) v(xdut.xcore.xload_source_p) v(xdut.xcore.xload_source_n) v(ifp) v(ifn) v(vdd) i(vrsref) v(xdut.v_cmref) v(xdut.xcore.xload_pgate) v(xdut.xcore.xload_tail) @m.xsat_p.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_n.msky130_fd_pr__pfet_01v8[vdsat]
+wrdata op_code7.txt v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair_tail) v(xdut.xcore.xload_source_p) v(xdut.xcore.xload_source_n) v(ifp) v(ifn) v(vdd) i(vrsref) v(xdut.v_cmref) v(xdut.xcore.xload_pgate) v(xdut.xcore.xload_tail) @m.xsat_p.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_n.msky130_fd_pr__pfet_01v8[vdsat] @m.xpair_p.msky130_fd_pr__nfet_01v8[id] @m.xpair_p.msky130_fd_pr__nfet_01v8[gm] @m.xpair_n.msky130_fd_pr__nfet_01v8[id] @m.xpair_n.msky130_fd_pr__nfet_01v8[gm]
 
 * LO 1 DB UP, CODE 3
 alterparam code=3
 alterparam lo_amp=0.5018
 reset
 run
-wrdata op_code3_lo1db.txt v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair_tail) v(xdut.xcore.xload_source_p) v(xdut.xcore.xload_source_n) v(ifp) v(ifn) v(vdd) i(vrsref) v(xdut.v_cmref) v(xdut.xcore.xload_pgate) v(xdut.xcore.xload_tail) @m.xsat_p.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_n.msky130_fd_pr__pfet_01v8[vdsat]
+wrdata op_code3_lo1db.txt v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair_tail) v(xdut.xcore.xload_source_p) v(xdut.xcore.xload_source_n) v(ifp) v(ifn) v(vdd) i(vrsref) v(xdut.v_cmref) v(xdut.xcore.xload_pgate) v(xdut.xcore.xload_tail) @m.xsat_p.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_n.msky130_fd_pr__pfet_01v8[vdsat] @m.xpair_p.msky130_fd_pr__nfet_01v8[id] @m.xpair_p.msky130_fd_pr__nfet_01v8[gm] @m.xpair_n.msky130_fd_pr__nfet_01v8[id] @m.xpair_n.msky130_fd_pr__nfet_01v8[gm]
 .endc
 .end

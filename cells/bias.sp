@@ -135,29 +135,35 @@ xmf nb_sf nb_sf vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=
 * 55 uA, one M1 finger at the pair's density
 xmpr dr pg vdd vdd sky130_fd_pr__pfet_01v8 w=88 l=1 nf=22 ad=12.76 as=13.92 pd=94.38 ps=102.96
 xmcr v_cmref vpc dr vdd sky130_fd_pr__pfet_01v8 w=88 l=0.5 nf=22 ad=12.76 as=13.92 pd=94.38 ps=102.96
-* v_cmref sits 1.5 R_L units above vg_rf, near 1.17 V at tt. It holds over the
+* v_cmref sits 1.5 R_L units above vg_rf, near 1.22 V at tt. It holds over the
 * supply, where a tap of vdd moved the IF buffer's gain 0.2 dB, and rises about
-* 70 mV from -40 to 85 C, which gives the quad and the buffer room when hot.
+* 40 mV from -40 to 85 C, which gives the quad room when hot.
 xrsh v_cmref vg_rf vss sky130_fd_pr__res_high_po w=1.41 l=3.0
 xm1r vg_rf vg_rf tr vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* Tail stand-in, carrying both replica columns. The tail runs near 0.20 V cold
-* and 0.27 V hot, which leaves the pair its room at 85 C.
-xrt tr vss vss sky130_fd_pr__res_high_po w=1.41 l=12
+
+* TAIL REFERENCE
+* tr is the tail's voltage. The replica columns' I_B R drop alone rose 95 mV
+* from -40 to 85 C, which left the tail short cold and took the load's room
+* hot. A third of tr now comes from vc through xrvc, and vc is an NMOS diode
+* at the density where its Vgs holds within 15 mV over process and
+* temperature. The columns' share is cut to about 0.1 V by the lower xrt, so
+* tr spans 0.28 to 0.31 V from -40 to 85 C at every process.
+xrt tr vss vss sky130_fd_pr__res_high_po w=1.41 l=4.6
+xrvc vc tr vss sky130_fd_pr__res_high_po w=1.41 l=9
+* 200 uA into the diode, of which xrvc takes about 80 uA at its most
+xmpv dv pg vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=80 ad=46.4 as=47.56 pd=343.2 ps=351.78
+xmcv vc vpc dv vdd sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=80 ad=46.4 as=47.56 pd=343.2 ps=351.78
+xmvd vc vc vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
 
 * V_LOCM REPLICA
 * About 30 uA, half a quad finger at half the quad current. v_locm leaves too
 * little room at 1.71 V for a cascode, so this leg is long instead.
 xmpq v_locm pg vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2 nf=30 ad=17.4 as=18.56 pd=128.7 ps=137.28
 xmqr v_locm v_locm xr vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-* M1's Vds stand-in, about 0.27 V
-xrx xr tr vss sky130_fd_pr__res_high_po w=1.41 l=37.1
-* The drops above grow with I_B R (0.75 to 1.2 times over temperature), which
-* puts v_locm near 1.5 V at ss 85 C. This diode takes part of xrx's current
-* once xr nears 0.56 V, so the LO gate peak stays under 1.95 V there with the
-* LO 1 dB above 0 dBm. At half this width the peak reached 1.96 V; a much
-* stronger diode also holds v_locm down at ff 85 C, where the pair needs the
-* room.
-xmcx xr xr vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+* M1's Vds stand-in, about 0.2 V. Nothing clamps xr: the diode that did took
+* the pair's room at ff 85 C, where its knee is lowest. xrx is as long as the
+* quad gate peak allows at ss 85 C and 1.89 V with the LO 1 dB up.
+xrx xr tr vss sky130_fd_pr__res_high_po w=1.41 l=28
 
 * DECOUPLING
 * gates of the injection legs to vdd, which their sources ride on

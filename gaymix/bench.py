@@ -72,8 +72,10 @@ def if_band_figures(folder):
 OP_PROBES = ["v(lop)", "v(lon)", "v(xdut.op)", "v(xdut.on)", "v(xdut.xcore.xp)", "v(xdut.xcore.xn)",
              "v(xdut.xcore.xpair_tail)", "v(xdut.xcore.xload_source_p)", "v(xdut.xcore.xload_source_n)",
              "v(ifp)", "v(ifn)", "v(vdd)", "i(vrsref)", "v(xdut.v_cmref)", "v(xdut.xcore.xload_pgate)",
-             "v(xdut.xcore.xload_tail)"] + [f"@m.xsat_{side}.msky130_fd_pr__pfet_01v8[vdsat]" for side in "pn"]
+             "v(xdut.xcore.xload_tail)"] + [f"@m.xsat_{side}.msky130_fd_pr__pfet_01v8[vdsat]" for side in "pn"] \
+    + [f"@m.xpair_{side}.msky130_fd_pr__nfet_01v8[{name}]" for side in "pn" for name in ("id", "gm")]
 REPLICA_VOLTS = 0.1  # across the bench's copy of the degeneration legs
+PAIR_MARGIN_V = 0.1  # the pair's Vds above 2 Id/gm
 QUAD_DEVICES = [f"@m.xdut.xcore.xquad.xm{index}.msky130_fd_pr__nfet_01v8[id]" for index in (3, 4, 5, 6)]
 RF_PEAK_MA = 0.44  # RF current peak a side at -22 dBm: 25 mS times 17.7 mV at each gate
 
@@ -122,6 +124,16 @@ def op_figures(folder, earlier=0):
             raise BenchError(f"only {len(instants)} LO crossings in the window")
         figures[f"pair_vds_crossing_v{suffix}"] = float(np.min(np.interp(instants, time, np.minimum(xp, xn) - tail)))
         figures[f"tail_vds_v{suffix}"] = lowest(tail)
+
+        # pair Vds above 2 Id/gm + 0.1 V, from the bench's copies of M1 and M2
+        margins = []
+        for side, drain in (("p", xp), ("n", xn)):
+            current = table[f"@m.xpair_{side}.msky130_fd_pr__nfet_01v8[id]"]
+            transconductance = table[f"@m.xpair_{side}.msky130_fd_pr__nfet_01v8[gm]"]
+            if not np.all(transconductance > 0):
+                raise BenchError(f"the copy of the pair's {side} device has no gm over the run")
+            margins.append(drain - tail - 2 * current / transconductance - PAIR_MARGIN_V)
+        figures[f"pair_margin_v{suffix}"] = lowest(np.minimum(*margins))
         figures[f"gate_max_v{suffix}"] = measure.maximum(time, np.maximum(table["v(lop)"], table["v(lon)"]), start, stop)
         figures[f"pmos_v{suffix}"] = lowest(table["v(vdd)"] - np.maximum(op, on))
         figures[f"if_dc_v{suffix}"] = min(mean(table["v(ifp)"]), mean(table["v(ifn)"]))

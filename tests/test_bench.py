@@ -127,7 +127,8 @@ def test_noise_figures_need_the_if_point(tmp_path):
 DEGENERATION_OHMS = 37.5
 
 
-def op_file(path, code, quad_amps, unequal=0.0, lo_peak=0.45, vdsat=(0.2, 0.25), reference=1.29, drift=0.0):
+def op_file(path, code, quad_amps, unequal=0.0, lo_peak=0.45, vdsat=(0.2, 0.25), reference=1.29, drift=0.0,
+            pair_gm=(25e-3, 20e-3)):
     time = grid()
     lo = lo_peak * np.sin(2 * np.pi * tone.LO_HZ * time)
     lop, lon = 1.4 + lo, 1.4 - lo
@@ -143,6 +144,9 @@ def op_file(path, code, quad_amps, unequal=0.0, lo_peak=0.45, vdsat=(0.2, 0.25),
                "v(xdut.xcore.xload_tail)": 0.3 + 0.01 * np.sin(2 * np.pi * tone.IF_HZ * time),
                "@m.xsat_p.msky130_fd_pr__pfet_01v8[vdsat]": -vdsat[0] * flat,
                "@m.xsat_n.msky130_fd_pr__pfet_01v8[vdsat]": -vdsat[1] * flat}
+    for side, transconductance in zip("pn", pair_gm):
+        columns[f"@m.xpair_{side}.msky130_fd_pr__nfet_01v8[id]"] = 2e-3 * flat
+        columns[f"@m.xpair_{side}.msky130_fd_pr__nfet_01v8[gm]"] = transconductance * flat
     write(path, time, columns)
 
 
@@ -174,6 +178,21 @@ def test_op_figures_known_budget(tmp_path):
     # source 1.71 - 2 mA x 37.5 ohm, less the drain, less the larger Vdsat of the n side
     assert figures["pmos_saturation_v_code7"] == pytest.approx(1.71 - 0.075 - 1.25 - 0.25, abs=1e-6)
     assert figures["cmfb_drive_v_code7"] == pytest.approx(0.55 - 0.31, abs=1e-3)
+
+
+@pytest.mark.parametrize("pair_gm, margin", [((25e-3, 20e-3), 0.22 - 0.2 - 0.1), ((20e-3, 25e-3), 0.23 - 0.2 - 0.1)])
+def test_op_pair_margin_takes_the_worse_side(tmp_path, pair_gm, margin):
+    # least Vds at the LO peak: 0.23 V on the p side and 0.22 V on the n side
+    op_runs(tmp_path, pair_gm=pair_gm)
+    figures = bench.op_figures(tmp_path)
+    assert figures["pair_margin_v"] == pytest.approx(margin, abs=1e-3)
+    assert figures["pair_margin_v_code7"] == pytest.approx(margin, abs=1e-3)
+
+
+def test_op_pair_margin_needs_a_live_copy(tmp_path):
+    op_runs(tmp_path, pair_gm=(25e-3, 0.0))
+    with pytest.raises(bench.BenchError, match="no gm"):
+        bench.op_figures(tmp_path)
 
 
 @pytest.mark.parametrize("vdsat, worse", [((0.2, 0.3), "n"), ((0.3, 0.2), "p")])
