@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout mixer test codes codes-hot mismatch-hot levels compression two-tone level-sweep step op-step op-settling tian cm-step quad-gaps drift bias crossings noise budget cmfb-taps model model-codes plots area if-offset s11-band if-response temperature lock clean
+.PHONY: layout mixer test codes codes-hot mismatch-hot levels compression two-tone level-sweep step op-step op-settling tian cm-step quad-gaps drift bias crossings noise budget cmfb-taps model model-codes plots area if-offset s11-band if-response temperature lo-drive lock clean
 
 # Mixer bench at the typical corner, on the drawn core: gain at codes 3 and 7, supply current
 mixer: layout
@@ -136,12 +136,14 @@ noise:
 	  signoff sim signoff/gaymix.toml noise_split poly_noise --corner tt --schematic -j 1 --out build/noise && \
 	  grep -v ' = ' build/noise/spec/noise_split/tt/post.log; } | tee runs/noise.txt
 
-# Gain spread budget from the last sign-off run (make test). The record is written only
-# when every term is found and the terms add up to each place's spread.
+# Gain spread budget from the last sign-off run (make test), the temperature run (make
+# temperature) and the codes record (make codes). A missing or garbled input stops it
+# before the record is written. A place whose terms do not add up to its spread is named
+# in the record, and the target still succeeds.
 budget:
 	@mkdir -p build runs
-	python3 -m gaymix.budget build/signoff/gaymix > build/budget.txt
-	{ echo "# made by make $@: gain spread terms from the sign-off run's trim bench and rows, extracted core"; \
+	python3 -m gaymix.budget build/signoff/gaymix --temperature build/temperature --codes runs/codes.txt > build/budget.txt
+	{ echo "# made by make $@: gain spread terms from the sign-off run's trim bench and rows, the temperature run and runs/codes.txt, extracted core"; \
 	  cat build/budget.txt; } > runs/budget.txt
 	@cat runs/budget.txt
 
@@ -163,15 +165,31 @@ plots:
 	python3 scripts/datasheet_table.py
 
 # Trimmed gain over temperature at both supply ends, code picked at 27 C and 1.8 V.
-# ss and ff run at three temperatures, since all five at every corner would take
-# about 80 minutes of one core.
+# ss_cold and ff_hot stand for ss and ff, since ss_hot and ff_cold have the same process,
+# res and cap and the run sets the temperature and supply. ss and ff run at three
+# temperatures, since all five at every corner would take about 80 minutes of one core.
+# signoff sim exits 1 at ss and ff, where it judges trim_target, a row of tt alone, so
+# both runs are made whatever the other's status, and the target fails if either does.
 temperature: layout
 	@mkdir -p runs; set -o pipefail; \
-	{ echo "# made by make $@: trimmed gain at 1.71 and 1.89 V, tt at -40, 0, 27, 55 and 85 C, ss_cold and ff_hot (their process, res and cap) at -40, 27 and 85 C, extracted core"; \
+	{ echo "# made by make $@: trimmed gain at 1.71 and 1.89 V, tt at -40, 0, 27, 55 and 85 C, ss_cold and ff_hot (the process, res and cap of ss and ff) at -40, 27 and 85 C, extracted core"; \
 	  signoff sim signoff/gaymix.toml trim --corner tt --at temp=-40,0,27,55,85 --at vdd=1.71,1.89 \
-	    --samples 0 -j 2 --out build/temperature/tt && \
+	    --samples 0 -j 2 --out build/temperature/tt; typical=$$?; \
 	  signoff sim signoff/gaymix.toml trim --corner ss_cold,ff_hot --at temp=-40,27,85 --at vdd=1.71,1.89 \
-	    --samples 0 -j 2 --out build/temperature/corners; } | tee runs/temperature.txt
+	    --samples 0 -j 2 --out build/temperature/corners; corners=$$?; \
+	  [ $$typical -eq 0 ] && [ $$corners -eq 0 ]; } | tee runs/temperature.txt
+
+# Gain at code 3 with the LO at its nominal 0 dBm and 3 dB under it. No row judges this
+# bench, so the comparison decides.
+LO_AMP = $$(sed -n 's/^\.param lo_amp=\([0-9.]*\)$$/\1/p' benches/mixer_circuit.sp)
+lo-drive: layout
+	@mkdir -p runs; set -o pipefail; nominal=$(LO_AMP); \
+	[ -n "$$nominal" ] || { echo "benches/mixer_circuit.sp has no .param lo_amp" >&2; exit 1; }; \
+	reduced=$$(awk "BEGIN { printf \"%.4f\", $$nominal * 10 ^ (-3 / 20) }"); \
+	{ echo "# made by make $@: conversion gain at code 3 with the LO at 0 dBm (lo_amp=$$nominal) and 3 dB under it (lo_amp=$$reduced), tt, ss_cold and ff_hot, extracted core"; \
+	  signoff sim signoff/gaymix.toml mixer_code3 --corner tt,ss_cold,ff_hot --at lo_amp=$$nominal,$$reduced \
+	    -j 2 --out build/lo_drive && \
+	  python3 -m gaymix.lo_drive build/lo_drive/spec/mixer_code3 $$nominal $$reduced; } | tee runs/lo_drive.txt
 
 lock:
 	signoff lock

@@ -5,6 +5,7 @@
 
 .param code=3
 .param prf_dbm=-40
+.param lo_amp=0.4472
 .param frf=3.432g
 .param vemf={sqrt(8*100*1e-3*pow(10, prf_dbm/10))}
 .param bit2={floor(code/4)} bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
@@ -20,8 +21,8 @@ rsrfn srfn portn 50
 xtm portp portn rfp rfn t_match
 
 * LO, 0 dBm available
-vlop slop 0 sin(0 0.4472 3.696g)
-vlon slon 0 sin(0 -0.4472 3.696g)
+vlop slop 0 sin(0 {lo_amp} 3.696g)
+vlon slon 0 sin(0 {-lo_amp} 3.696g)
 rslop slop lop_s 50
 rslon slon lon_s 50
 xlm lop_s lon_s lop lon l_match

@@ -306,16 +306,19 @@ runs/signoff_extracted.md, unless the line names the schematic.
        The pair's Vds there is 0.03 V above 2 Id/gm in a held operating point,
        and its gds rises from 1.5 to 2.4 mS from 27 to 85 C (make drift at
        ff_hot, schematic, scratch): the tail stand-in's I_B R drop rises hot
-       where the pair needs the room. The budget script still takes the temperature term
-       as the remainder; its rework has not been done.
+       where the pair needs the room. ``make budget`` now takes the temperature
+       term from ``make temperature`` and the worst half step from ``make codes``,
+       and has not been run on this design yet.
    * - G3 lo-drive-window
      - moderate
      - The v_locm clamp diode is 12 um instead of 6 um, and the gate-voltage row
        is taken with the LO 1 dB above 0 dBm. The replica's stand-in for M1's
        Vds is still an I_B R drop.
-     - op bench row lo_gate_peak (LO at +1 dBm) at both supply ends
-     - Met: 1.9425 V at ss_hot and 1.89 V (CI of f679eeb). The gain
-       with the LO 3 dB under its nominal drive has not been run.
+     - op bench row lo_gate_peak (LO at +1 dBm) at both supply ends; ``make
+       lo-drive`` (gain at code 3 with the LO 3 dB under 0 dBm, tt, ss_cold and
+       ff_hot)
+     - Met: 1.9425 V at ss_hot and 1.89 V (CI of f679eeb). ``make lo-drive``
+       has not been run on this design's extracted core yet.
    * - G4 newcomer-make
      - moderate
      - ``make`` with no target builds the layout and runs the mixer bench at tt,

@@ -201,9 +201,12 @@ run the longer checks outside CI and write their records to runs/. Every target
 that simulates the drawn core builds the layout first, so each of them works in
 a fresh clone. `make area` reports the drawn core's bounding box and each
 block's device area in runs/area.txt.
-`make budget` reads the last sign-off run in build/signoff/gaymix and writes the
-gain spread's terms to runs/budget.txt, and it fails when a term is missing or the
-terms do not add up to a place's measured spread.
+`make budget` reads the last sign-off run in build/signoff/gaymix, the temperature
+run in build/temperature and runs/codes.txt, and writes the gain spread's terms to
+runs/budget.txt. It fails when an input is missing or garbled, and names each place
+whose terms do not add up to its measured spread.
+`make lo-drive` records the gain at code 3 with the LO at 0 dBm and 3 dB under it
+in runs/lo_drive.txt, and fails where the two differ by more than 0.5 dB.
 The crossings' corners are in benches/crossings.toml, outside signoff/, so that
 CI does not run them. The runs/gain_spread_* files record the attempts at the
 spread rows, and runs/signoff_*.md the sign-off tables.
