@@ -11,14 +11,14 @@ set mos {
     ota_in  {type n W 4    L 2    NF 2  units 2}
     ota_mir {type p W 16   L 1    NF 2  units 2}
     ota_bias {type n W 4   L 1    NF 1  units 1}
-    sw0     {type p W 10   L 0.15 NF 2  units 1}
-    sw1     {type p W 20   L 0.15 NF 4  units 1}
-    sw2     {type p W 40   L 0.15 NF 8  units 1}
+    inj0    {type p W 21   L 0.25 NF 6  units 1}
+    inj1    {type p W 42   L 0.25 NF 12 units 1}
+    inj2    {type p W 84   L 0.25 NF 24 units 1}
 }
 # Resistors: width, length and legs a side
 set res {
     rt   {W 5.73 L 1.36 legs 3}
-    rinj {W 1.41 L 13.3 legs 5}
+    rinj {W 1.41 L 2.3  legs 5}
     rl   {W 1.41 L 2.0  legs 2}
     rs   {W 5.73 L 1.36 legs 4}
     rlo  {W 2.85 L 0.94 legs 1}
@@ -353,7 +353,7 @@ proc label_pin {net layer x0 y0 x1 y1} {
 }
 
 # DRAW THE UNITS
-foreach name {rf tail quad pload ota_in ota_mir ota_bias sw0 sw1 sw2} {
+foreach name {rf tail quad pload ota_in ota_mir ota_bias inj0 inj1 inj2} {
     mos_unit u_$name [dict get $mos $name]
 }
 mos_unit u_rf_dummy [dict get $mos rf] 1
@@ -420,7 +420,7 @@ proc jumper {x w a b} {
 }
 
 # FLOORPLAN
-# bottom to top: R_T, tail, RF pair, R_inj with its switches, quad with R_LO
+# bottom to top: R_T, tail, RF pair, R_inj with its PMOS, quad with R_LO
 # beside it, R_L, load PMOS, R_S, CMFB amplifier; m4 channels between them
 set y 3.0
 set top [row $y {rt r_rt}]
@@ -429,18 +429,19 @@ set top [row $y {t0 u_tail t1 u_tail}]
 set top [row $top {d0 u_rf_dummy a0 u_rf b0 u_rf b1 u_rf a1 u_rf d1 u_rf_dummy}]
 set ch2 [channel $top {xp xn xp.inj xn.inj} y]
 
-# R_inj centred, its switches west of it with room for the xp riser between
+# PMOS rows west and R_inj east, the two centred, with room for the xp riser
+# between; R_inj level with the top row
 set yi $y
 lassign [size r_rinj] wri hri
-place inj r_rinj [expr {-$wri / 2.0}] $yi
-set wsw 0
-foreach k {0 1 2} {set wsw [expr {max($wsw, [lindex [size u_sw$k] 0])}]}
+set wmos 0
+foreach k {0 1 2} {set wmos [expr {max($wmos, [lindex [size u_inj$k] 0])}]}
 set gap 4.0
-set xsw [expr {-$wri / 2.0 - $gap - $wsw}]
+set xmos [expr {$wmos - ($wri + $gap + 2 * $wmos) / 2.0}]
 set top $yi
-foreach k {0 1 2} {set top [row $top [list sw${k}p u_sw$k sw${k}n u_sw$k] $xsw]}
+foreach k {0 1 2} {set top [row $top [list inj${k}p u_inj$k inj${k}n u_inj$k] $xmos]}
+place rinj r_rinj [expr {$xmos + $wmos + $gap}] [expr {max($yi, $top - $hri)}]
 set top [expr {max($top, $yi + $hri)}]
-set ch2b [channel $top {xp.quad xn.quad} y]
+set ch2b [channel $top {vdd xp.quad xn.quad} y]
 set yq $y
 set top [row $y {q00 u_quad q01 u_quad q02 u_quad q03 u_quad}]
 set top [row $top {q10 u_quad q11 u_quad q12 u_quad q13 u_quad}]
@@ -477,6 +478,17 @@ foreach side {-1 1} {
 }
 proc vss_line {t side} {global xss rail; to_rail $t [expr {$side * $xss}] $rail}
 proc vdd_line {t side} {global xdd rail; to_rail $t [expr {$side * $xdd}] $rail}
+# A PMOS ring tie west to the vdd rail. Its rail via grows upward only, since
+# the gate line runs just below the tie.
+proc vdd_tie {t} {
+    global xdd rail
+    lassign $t tx0 tx1 ty0 ty1
+    set x0 [expr {-$xdd - $rail / 2.0}]
+    set x1 [expr {-$xdd + $rail / 2.0}]
+    paintbox m2 $x0 $ty0 $tx0 $ty1
+    paintbox m2 $x0 $ty0 $x1 [expr {$ty1 + 0.2}]
+    paintbox via2 [expr {$x0 + 0.05}] [expr {$ty0 + 0.05}] [expr {$x1 - 0.05}] [expr {$ty1 + 0.15}]
+}
 
 # RF INPUT AND TERMINATION
 # Legs alternate rfp and rfn on the lower tracks and the gate units take the
@@ -590,57 +602,61 @@ foreach {inst net side} {lo0 lop 1 lo1 lon -1} {
 # INJECTION LEGS
 # Legs west to east: trim0 p p, trim2 p n, trim1 p n, trim2 n p, trim0 n n.
 # Trim2 is common centroid, trim1 and trim0 are mirrored. Each trim0 pair is
-# joined at the top, with its outer leg from the switch.
-# drain tracks across each switch row
+# joined at the top, with its inner leg from vdd and its outer leg to the PMOS.
+# Tops rise to vdd in the channel above and bottoms fall to the source tracks.
+# source tracks across each PMOS row, below R_inj's top pads
 set chi {}
 foreach k {0 1 2} {
-    set yc [expr {[top_of sw${k}p] - [lindex [size u_sw$k] 1] / 2.0}]
-    dict set chi s${k}p [list [expr {$yc - 0.5}] $yc]
-    dict set chi s${k}n [list [expr {$yc + 1.2}] [expr {$yc + 1.7}]]
+    set yc [expr {[top_of inj${k}p] - [lindex [size u_inj$k] 1] / 2.0}]
+    dict set chi s${k}p [list [expr {$yc - 2.3}] [expr {$yc - 1.8}]]
+    dict set chi s${k}n [list [expr {$yc - 1.1}] [expr {$yc - 0.6}]]
 }
 foreach {outer inner side} {1 2 p 10 9 n} {
-    bridge [pin_of inj top$outer] [pin_of inj top$inner]
-    set t [pin_of inj bot$outer]
+    bridge [pin_of rinj top$outer] [pin_of rinj top$inner]
+    set t [pin_of rinj bot$outer]
     drop s0$side [mid $t] 0.5 $t [dict get $chi s0$side]
-    set t [pin_of inj bot$inner]
-    drop x$side.inj [mid $t] 0.5 $t [dict get $ch2 x$side.inj]
+    set t [pin_of rinj bot$inner]
+    drop vdd [mid $t] 0.5 $t [dict get $ch2b vdd]
 }
 foreach {i k side} {3 2 p 4 2 n 5 1 p 6 1 n 7 2 n 8 2 p} {
-    set t [pin_of inj top$i]
+    set t [pin_of rinj top$i]
+    drop vdd [mid $t] 0.5 $t [dict get $ch2b vdd]
+    set t [pin_of rinj bot$i]
     drop s$k$side [mid $t] 0.5 $t [dict get $chi s$k$side]
-    set t [pin_of inj bot$i]
-    drop x$side.inj [mid $t] 0.5 $t [dict get $ch2 x$side.inj]
 }
 
-# SWITCHES
-# One row for each trim bit, p west and n east of the group's centre line. The
-# gates leave west on m2. The ring tie, which lies too close to the gate line
-# for a rail via, is jumped to the source line inside each unit.
+# INJECTION PMOS
+# One row for each trim bit, p west and n east of the rows' centre line, the
+# narrowest at the bottom, so that each drain drop passes beside the rows
+# below. The gates leave west on m2.
 foreach k {0 1 2} {
     foreach side {p n} sign {-1 1} {
-        set inst sw$k$side
-        drop s$k$side [slot $inst [expr {-$sign * 0.5}]] 0.5 [pin_of $inst d] [dict get $chi s$k$side]
-        set x [slot $inst [expr {$sign * 0.5}]]
-        lassign [pin_of $inst tie] tx0 tx1 ty0 ty1
-        set ty1 [expr {$ty1 + 0.2}]
-        paintbox m2 [expr {$x - 0.25}] $ty0 [expr {$x + 0.25}] $ty1
-        jumper $x 0.5 [list $tx0 $tx1 $ty0 $ty1] [pin_of $inst s]
+        set inst inj$k$side
+        drop x$side.inj [slot $inst [expr {$sign * 0.6}]] 0.5 [pin_of $inst d] [dict get $ch2 x$side.inj]
+        drop s$k$side [slot $inst [expr {-$sign * 0.5}]] 0.5 [pin_of $inst s] [dict get $chi s$k$side]
     }
-    vdd_line [pin_of sw${k}n s] -1
-    lassign [pin_of sw${k}n g] x0 x1 y0 y1
+    # the n unit's ring tie abuts the p unit's
+    vdd_tie [pin_of inj${k}p tie]
+    lassign [pin_of inj${k}n g] x0 x1 y0 y1
     paintbox m2 [expr {-$xedge}] $y0 $x1 $y1
-    label_pin trim${k}_n m2 [expr {-$xedge}] $y0 [expr {1 - $xedge}] $y1
+    label_pin inj$k m2 [expr {-$xedge}] $y0 [expr {1 - $xedge}] $y1
 }
 
 # XP AND XN
-# The drains take the lower tracks of the channel below R_inj and R_inj the
-# upper ones, and the quad has its own channel above. A riser on each side
-# joins the three. The xp riser stands between R_inj and the switches and the
-# xn riser beyond the drains. The drains' xp track spans the outer RF units
-# anyway, so this evens the two routes.
+# The RF drains take the lower tracks of the channel below the injection legs
+# and the PMOS drains the upper ones, and the quad has its own channel above.
+# A riser on each side joins the three. The xp riser stands between the PMOS
+# and R_inj, clear of the RF and quad drops beside it. The xn riser passes
+# between legs 7 and 8 of R_inj, the gap between legs that best evens the two
+# routes, since the drains' xp track spans the outer RF units anyway.
 set joined [dict merge $ch2 $ch2b]
-riser [expr {-$wri / 2.0 - 0.75}] {xp xp.inj xp.quad} $joined [lindex [dict get $ch2 xp] 0]
-riser [beyond $ch2] {xn xn.inj xn.quad} $joined [lindex [dict get $ch2 xn] 0]
+riser [expr {$xmos + $wmos + 1.2}] {xp xp.inj xp.quad} $joined [lindex [dict get $ch2 xp] 0]
+set x [expr {([mid [pin_of rinj bot7]] + [mid [pin_of rinj bot8]]) / 2.0}]
+riser $x {xn xn.inj xn.quad} $joined [lindex [dict get $ch2 xn] 0]
+# vdd track to its east rail, with vias across the rail, since it feeds all ten legs
+lassign [dict get $ch2b vdd] y0 y1
+dict lappend spans vdd [expr {$xdd + $rail / 2.0}]
+paintbox via3 [expr {$xdd - $rail / 2.0 + 0.05}] [expr {$y0 + 0.05}] [expr {$xdd + $rail / 2.0 - 0.05}] [expr {$y1 - 0.05}]
 buses $ch2
 buses $ch2b
 buses $chi
