@@ -37,8 +37,9 @@ xcg vg_rf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * the leg's noise stays near the resistor's. Units of about 780 ohm: trim0 is
 * two in series, trim1 one, trim2 two in parallel. The PMOS run at 3.5 um
 * fingers like the replica's, L = 0.25 for output resistance against the
-* 2 LO ripple at xp; their drains, the inner stripes, are the only cap added
-* to xp. A leg whose pin is low has its gate at vdd. Code 0 injects nothing.
+* 2 LO ripple at xp. Their drains, the inner stripes, add about 35 fF to xp
+* in the drawn core. A leg whose pin is low has its gate at vdd. Code 0
+* injects nothing.
 
 * trim0 legs, 150 uA at tt
 xri0p1 vdd i0p vss sky130_fd_pr__res_high_po w=1.41 l=2.3
