@@ -43,7 +43,7 @@ T-match and L-match are lumped bench fixtures with Q = 10 in benches/match/.
 | lop, lon | gaymix | LO input behind the L-match, 0 dBm available |
 | ifp, ifn | gaymix | IF outputs, each for 1 kohm and 200 fF |
 | trim2, trim1, trim0 | gaymix | static trim code, tail current I_nom (0.775 + 0.075 code), code 3 nominal |
-| trim2_n, trim1_n, trim0_n | core, bias | the trim pins inverted in the bias, gates of the injection legs' PMOS switches |
+| inj2, inj1, inj0 | core, bias | gates of the injection legs' PMOS, at the bias replica's gate when the trim pin is high and at vdd when it is low |
 | cm_s, cm_sense | core, load | CMFB sense node and OTA sense gate, joined in gaymix, apart in the stability bench |
 
 ## Layout
