@@ -30,10 +30,11 @@ xm8 on pgate source_n vdd sky130_fd_pr__pfet_01v8 w=960 l=0.5 nf=48 ad=139.2 as=
 
 * CMFB AMPLIFIER
 * The sense input sits on the diode side, so a rising cm_s lifts pgate and
-* cuts the PMOS current. The 4/2 inputs take a large Vgs, which drops the tail
-* node and gives pgate room to fall at code 7 with the narrower load PMOS.
-xm9 mirror cm_sense tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
-xm10 pgate v_cmref tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
+* cuts the PMOS current. The 4/5 inputs take a large Vgs, which drops the tail
+* node and gives pgate room to fall. At 4/2 pgate sat 0.15 V over the tail at
+* ss -40 C once v_cmref rose there with the flat tail reference.
+xm9 mirror cm_sense tail vss sky130_fd_pr__nfet_01v8 w=4 l=5 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
+xm10 pgate v_cmref tail vss sky130_fd_pr__nfet_01v8 w=4 l=5 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
 * long mirror: its Vsg puts the mirror node near the pgate that the load needs
 * at code 3, which keeps the systematic offset small there
 xm11 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32

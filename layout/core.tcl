@@ -8,7 +8,7 @@ set mos {
     tail    {type n W 400  L 1    NF 40 units 2}
     quad    {type n W 60   L 0.15 NF 12 units 2}
     pload   {type p W 960  L 0.5  NF 48 units 2}
-    ota_in  {type n W 4    L 2    NF 2  units 2}
+    ota_in  {type n W 4    L 5    NF 2  units 2}
     ota_mir {type p W 16   L 1    NF 2  units 2}
     ota_bias {type n W 4   L 1    NF 1  units 1}
     inj0    {type p W 21   L 0.25 NF 6  units 1}
