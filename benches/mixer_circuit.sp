@@ -49,6 +49,6 @@ cln ifn 0 200f
 .param tsettle=22.7273n tkeep=7.57576n tstop={tsettle+tkeep}
 
 * make step compares the gain at this largest step with the gain at half of it.
-.param tstep_max=4p
+.param tstep_max=5p
 .tran 1p {tstop} 0 {tstep_max}
 .save v(portp) v(portn) v(ifp) v(ifn) i(vdd)

@@ -85,7 +85,7 @@ xpair_n paird_n pairg_n pairs_p 0 sky130_fd_pr__nfet_01v8 w=180 l=0.25 nf=36 ad=
 * figures with those after 49.24 ns, and make op-step those at half the step.
 * The RF tone is at -22 dBm so that the IF swing is counted.
 .param tsettle=34.0909n tstop={tsettle+2*3.78788n}
-.param tstep_max=4p
+.param tstep_max=5p
 .tran 1p {tstop} 0 {tstep_max}
 .save v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair_tail) v(xdut.xcore.xload_source_p) v(xdut.xcore.xload_source_n) v(ifp) v(ifn) v(vdd) i(vrsref) v(xdut.v_cmref) v(xdut.xcore.xload_pgate) v(xdut.xcore.xload_tail) @m.xsat_p.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_n.msky130_fd_pr__pfet_01v8[vdsat] @m.xpair_p.msky130_fd_pr__nfet_01v8[id] @m.xpair_p.msky130_fd_pr__nfet_01v8[gm] @m.xpair_n.msky130_fd_pr__nfet_01v8[id] @m.xpair_n.msky130_fd_pr__nfet_01v8[gm]
 

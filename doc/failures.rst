@@ -284,3 +284,78 @@ LO gate peak with the LO 1 dB up
 With the LO at +1 dBm the highest quad gate reached 1.964 V at ss_hot and
 1.89 V (op bench, extracted core). The v_locm clamp diode is now 12 um instead
 of 6 um.
+
+Injection leg replica read 13% above the legs
+---------------------------------------------
+
+The first replica for the injection legs was a diode-connected PMOS of 2.5 um
+at L = 0.15 over six leg resistors. Its drain sat at its gate, near 0.2 V,
+while a leg's drain sits at xp, near 0.75 V, and at L = 0.15 the leg then
+carried 262 uA where the replica asked for 300 uA (leg and replica alone, tt,
+1.71 V). The legs and the replica moved to L = 0.25, and xrjs between the
+replica's drain and gate holds the drain near xp. Scratch runs of the leg
+alone at tt, ss_cold, ss_hot and ff_hot then put the leg within 2% of its
+replica from 0.55 to 1.0 V at xp.
+
+Injection leg gate below ground at ss -40 C
+-------------------------------------------
+
+With 0.45 V across a leg's resistor and a 2.5 um PMOS unit at 50 uA, the
+replica needed its gate at -0.23 V at ss_cold and 1.71 V, because the PMOS
+threshold there is near 1 V with its source 0.45 V under vdd. The resistor now
+takes about 0.24 V and the unit is 7 um, which puts the gate at 0.18 V there
+(leg and replica alone, scratch runs).
+
+Scratch decks without the kit's compatibility mode
+---------------------------------------------------
+
+Decks run by hand put the bias about 13% above the point that signoff's runs
+showed (0.1179 against 0.1026 V on R_B at tt), because signoff starts ngspice
+with ngbehavior=hsa for this kit and the hand runs did not, so the kit's
+resistors took other values. Every scratch deck since carries the same
+setting, and the leg figures above were taken again with it.
+
+Tail reference diode starved when cold
+--------------------------------------
+
+The first mix of the tail reference fed a 100 um diode from 100 uA and took
+80 to 100 uA of it through xrvc. At -40 C the diode was left with under 1 uA,
+vc fell from 0.56 to 0.47 V, and tr still rose 58 mV from -40 to 85 C (bias
+alone, scratch runs). The diode is now 160 um on 200 uA, and tr spans 0.28 to
+0.31 V at every process.
+
+LO gate peak without the v_locm clamp
+-------------------------------------
+
+With the clamp diode removed and the stand-in for M1's Vds left at 37.1 um, the
+highest quad gate with the LO 1 dB up reached 2.04 V at ss_hot and 1.89 V (op
+bench, schematic core, scratch run). xrx is now 28 um, and the gate peak is
+1.92 V there on the extracted core.
+
+A steeper multiplier deepened the fast hot loss
+-----------------------------------------------
+
+With the injection following I_nom, the multiplier at L = 0.6 and 0.7 raised
+the pair's current at ff 85 C and 1.71 V, and the gain at code 3 fell 0.80 and
+0.98 dB from its 27 C, 1.8 V value, against 0.67 dB at L = 0.5 (mixer bench,
+schematic core, scratch runs). The quad and the load have no room for the
+extra current there. L = 0.5 was kept.
+
+A base injection leg traded gain at 27 C for the hot end
+--------------------------------------------------------
+
+An always-on leg of trim2's size a side cut the ff drift from 27 C and 1.8 V to
+85 C and 1.71 V from 0.65 to 0.40 dB, but it did so by lowering the gain at
+27 C by 0.21 dB, and it would leave the quad 0.67 mA at ss_cold against the
+0.9 mA row. A leg of trim0's size gave 0.55 dB (mixer bench, schematic core,
+scratch runs). The gain at 85 C rose only 0.04 dB, so less quad current is not
+what the hot end needs. No base leg was added.
+
+CMFB output near its tail at ss -40 C
+-------------------------------------
+
+The flat tail reference raised v_cmref, and with it op, by about 90 mV at
+ss_cold. The CMFB amplifier's tail node rose with it, and pgate sat only
+0.148 V above the tail (op bench, extracted core), against the 0.2 V row. The
+inputs went from 4/2 to 4/5, which drops the tail node, and pgate then sits
+0.23 V above it (op bench, schematic core, scratch run).

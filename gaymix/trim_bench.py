@@ -9,7 +9,7 @@ from gaymix.gain import conversion_gain_db
 from gaymix.trim import walk_code
 
 # Gain at tt, 1.8 V, 27 C and code 3 with the extracted core, from the mixer bench (`make`)
-NOMINAL_GAIN_DB = 8.8912
+NOMINAL_GAIN_DB = 8.8936
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
 SAVED = ["v(portp)", "v(portn)", "v(ifp)", "v(ifn)"]
