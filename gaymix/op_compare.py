@@ -12,11 +12,13 @@ BOUND_UA = 10.0
 
 def compare(folder, parameter, value, reference):
     """(corner, (mV, name), (uA, name)) of each corner run at both values."""
+    # a place is the corner with any further sweep, such as ss_cold_tsettle_34n_vdd_1.71
     places = {}
     for path in Path(folder).iterdir():
-        match = re.fullmatch(rf"(\w+?)_{re.escape(parameter)}_(\S+)", path.name)
+        match = re.fullmatch(rf"(\w+?)_{re.escape(parameter)}_([^_]+)((?:_[a-z]+_[^_]+)*)", path.name)
         if match and path.is_dir():
-            places.setdefault(match[1], {})[match[2]] = path
+            place = match[1] + match[3].replace("_vdd_", " vdd=")
+            places.setdefault(place, {})[match[2]] = path
     if not places:
         raise SystemExit(f"{folder}: no run folder at any {parameter}")
 
@@ -37,7 +39,7 @@ def main(argv):
 
     print(f"Op figures at {parameter}={value} against {parameter}={reference}, largest change:")
     print()
-    print("| corner | voltage, mV | figure | current, uA | figure |")
+    print("| place | voltage, mV | figure | current, uA | figure |")
     print("|---|---|---|---|---|")
     for corner, (millivolts, volt_name), (microamps, amp_name) in rows:
         print(f"| {corner} | {millivolts:.4f} | {volt_name} | {microamps:.4f} | {amp_name} |")
@@ -46,8 +48,8 @@ def main(argv):
     worst_ua = max(row[2][0] for row in rows)
     within = worst_mv <= BOUND_MV and worst_ua <= BOUND_UA
     verdict = "within" if within else "outside"
-    corners = f"{len(rows)} corner" + "s" * (len(rows) != 1)
-    print(f"{verdict} the bounds of {BOUND_MV:g} mV and {BOUND_UA:g} uA at {corners} "
+    count = f"{len(rows)} place" + "s" * (len(rows) != 1)
+    print(f"{verdict} the bounds of {BOUND_MV:g} mV and {BOUND_UA:g} uA at {count} "
           f"(largest {worst_mv:.4f} mV and {worst_ua:.4f} uA)")
     if not within:
         sys.exit(1)
