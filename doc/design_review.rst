@@ -5,11 +5,13 @@ The plan was reviewed before any design work, and a second reading of the plan
 and the specification added three cases (R1 to R3 below). The first circuit as
 built was then read again (F1 to F5, with minor notes M1 to M3), and the plan
 was revised for it (RV1). The drawn core, the model and the datasheet were read
-a third time (G1 to G6), and the plan was revised again (RV2). The status of DR1
-to M3 is that of the design before RV2, in the run each names; G1 to RV2 give
-the present design's, from the clean-clone CI of f679eeb unless they name
-another run. Each finding is kept here with its severity, the fix
-taken or the reason for none, and the run or test that covers it. Status is that
+a third time (G1 to G6), and the plan was revised again (RV2). The switched
+injection as built was read a fourth time (H1 to H5), the plan review of the
+I/Q pair added Q5, and the design was revised for them (RV3). The status of DR1
+to M3 is that of the design before RV2, and that of G1 to RV2 the design before
+RV3, in the run each names; H1 to RV3 give the present design's, from the
+clean-clone CI of 7de375e unless they name another run. Each finding is
+kept here with its severity, the fix taken or the reason for none, and the run or test that covers it. Status is that
 of the run named. Sign-off figures come from ``signoff run signoff/gaymix.toml``
 with the drawn core extracted (capacitance only), recorded in
 runs/signoff_extracted.md, unless the line names the schematic.
@@ -354,3 +356,146 @@ runs/signoff_extracted.md, unless the line names the schematic.
        three pins (trim2_n, trim1_n, trim0_n) and is 104.3 x 190.4 um.
      - every row of the sign-off run on the extracted core
      - The nominal gain is 8.73 dB on the extracted core (mixer bench at tt).
+   * - H1 injection-ignores-bias
+     - serious
+     - Each injection leg is res_high_po from vdd over a PMOS (L = 0.25, 3.5 um
+       fingers) whose drain is xp or xn. The bias sets the PMOS gate from a
+       replica leg at a third of trim0's current, sunk from the multiplier, and
+       passes it to a bit's legs when its pin is high (vdd when low), so each
+       leg carries its share of I_nom. The resistor takes about 0.24 V, which
+       keeps the leg's noise near the resistor's. The drawn legs add about
+       35 fF to xp and to xn.
+     - op bench at codes 0, 3 and 7 at every corner and both supply ends;
+       ``make noise``; ``make codes-hot``
+     - Met. The quad current per side at codes 0, 3 and 7 is 1.090, 1.106 and
+       1.129 mA at ss_cold and 1.71 V (1.088, 1.093, 1.101 mA at 1.89 V) and
+       2.324, 2.342 and 2.351 mA at ff_hot and 1.71 V, within 4% of code 3
+       everywhere (op bench, extracted core, CI of 7de375e).
+   * - H2 code0-row-blind
+     - moderate
+     - A row of our own, quad_current_code7, at least 0.9 mA at both supply
+       ends.
+     - op bench row quad_current_code7
+     - Met: 1.100 mA at least, ss_cold and 1.89 V (CI of 7de375e).
+   * - H3 tail-reference-slope
+     - serious
+     - The tail reference tr takes a third of its voltage from vc through a
+       resistor, and vc is an NMOS diode (160/0.5) on 200 uA at the density
+       where its Vgs holds within 15 mV over process and temperature. The
+       replica columns' I_B R share is cut to about 0.1 V. op follows v_cmref,
+       1.5 R_L units above vg_rf, whose process slope is the replica M1's Vgs.
+       The CMFB inputs went to 4/5 so that the amplifier keeps its drive with
+       op higher cold.
+     - op bench at every corner and both supply ends: tail_headroom,
+       pmos_saturation_code7, if_dc, cmfb_drive_code7
+     - In part. tr spans 0.28 to 0.31 V from -40 to 85 C at every process (bias
+       alone), and the least tail Vds at code 3 is 0.261 V at ss_cold against
+       0.288 V at ss_hot, 27 mV from -40 to 85 C against the 20 mV aimed at;
+       tail_headroom and if_dc (0.349 V) are met. At code 7 the tail reads
+       0.247 V at ss_cold (pending). The load PMOS comes within 0.096 V of its
+       saturation voltage at ff_hot and 1.71 V (pending).
+   * - H4 clamp-against-pair
+     - serious
+     - The v_locm clamp diode is gone. The stand-in for M1's Vds is xrx's I_B R
+       drop (about 0.2 V), as long as the LO gate peak allows at ss 85 C and
+       1.89 V with the LO 1 dB up. The op bench holds copies of M1 and M2 at
+       the drawn devices' voltages and prints the pair's Vds less
+       (2 Id/gm + 0.1 V), a row of our own at zero or more.
+     - op bench rows pair_margin, pair_margin_code7, lo_gate_peak;
+       ``make lo-drive``
+     - In part. The gate peak is 1.921 V, 29 mV under 1.95 V (ss_hot, 1.89 V).
+       pair_margin reads -0.022 V at ff_hot and 1.71 V and +0.022 V at ss_hot
+       (pending), and pair_headroom 0.240 V at ff_cold and 1.71 V (pending; it
+       was 0.270 V with the clamp). An I_B R stand-in cannot give the fixed
+       0.1 V, and a stand-in that rises at ff against ss needs a device whose
+       drop falls with Vth; that is the next change.
+   * - H5 stack-at-1.71V
+     - serious
+     - The node budget below, at code 7 with the LO running and the -22 dBm IF
+       swing, from the op bench on the extracted core (CI of 7de375e).
+     - every op row of our own at both supply ends
+     - In part, and on the open list. At ff 85 C and 1.71 V the pair and the
+       PMOS are short by 0.032 and 0.054 V with the quad 0.035 V and the tail
+       0.022 V above their floors. At ss 85 C the quad is 1 to 3 mV short at
+       code 7, and at ss -40 C the tail 3 mV.
+   * - Q5 ss-hot-column
+     - moderate
+     - The replica's quad device runs at the quad's density at the LO crossing
+       at every corner, since the quad current now follows I_nom like the
+       replica's. An ss 85 C 1.71 V column stands in the node budget.
+     - op bench at both supply ends: lo_gate_peak, quad_headroom and
+       pmos_saturation at ss_hot and 1.71 V
+     - lo_gate_peak met (1.921 V); quad_headroom met at code 3 (0.261 V) and
+       0.247 V at code 7 and 1.89 V (pending); pmos_saturation_code7 0.131 V at
+       ss_hot and 1.71 V (pending).
+   * - RV3 plan-revision
+     - none, a change
+     - The architecture changed with H1 to H4: injection legs that follow
+       I_nom through a bias replica (core pins inj2, inj1, inj0 in place of the
+       inverted trim pins), a tail reference from a diode near its zero
+       temperature coefficient, no v_locm clamp, CMFB inputs at 4/5, and
+       testbenches at a 5 ps largest step. The core is 104.3 x 187.5 um. The
+       bias draws about 0.3 mA more (the replica leg, its sink, the vc
+       diode's feed).
+     - every row of the sign-off run on the extracted core
+     - The nominal gain is 8.8936 dB on the extracted core (mixer bench at tt).
+
+Node budget at code 7
+---------------------
+
+With the LO running and the -22 dBm IF swing, op bench on the extracted core at
+a 5 ps largest step (``make op-step`` for ff_hot and ss_cold, a scratch run of
+the same bench and commit for ss_hot). The ripple is the peak-to-peak 2 LO
+ripple at xp, and the IF swing the peak of op - on over two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Floor
+     - ff 85 C 1.71 V
+     - ss 85 C 1.89 V
+     - ss 85 C 1.71 V
+     - ss -40 C 1.71 V
+   * - PMOS Vsd less Vdsat
+     - 0.15 V
+     - 0.096 V
+     - 0.308 V
+     - 0.131 V
+     - 0.239 V
+   * - op - xp, least
+     - 0.25 V
+     - 0.285 V
+     - 0.247 V
+     - 0.249 V
+     - 0.325 V
+   * - xp - tail less (2 Id/gm + 0.1 V), least
+     - 0 V
+     - -0.032 V
+     - +0.018 V
+     - +0.013 V
+     - +0.015 V
+   * - tail Vds, least
+     - 0.25 V
+     - 0.272 V
+     - 0.268 V
+     - 0.268 V
+     - 0.247 V
+   * - IF output DC
+     - 0.3 V
+     - 0.419 V
+     - 0.413 V
+     - 0.405 V
+     - 0.349 V
+   * - 2 LO ripple at xp, peak to peak
+     -
+     - 0.242 V
+     - 0.241 V
+     - 0.242 V
+     - 0.230 V
+   * - IF swing, peak
+     -
+     - 0.068 V
+     - 0.084 V
+     - 0.082 V
+     - 0.088 V

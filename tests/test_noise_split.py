@@ -10,6 +10,8 @@ PMOS = "onoise.m.xdut.xcore.xload.xm7.msky130_fd_pr__pfet_01v8"
 LOAD_BODY = "onoise_r.xdut.xcore.xload.xrl1.rbody"
 LOAD_HEAD = "onoise_r.xdut.xcore.xload.xrl1.rhead"
 SOURCE = "onoise_rsrfp"
+LEG_PMOS = "onoise.m.xdut.xcore.xpair.xmi2p.msky130_fd_pr__pfet_01v8"
+LEG_BODY = "onoise_r.xdut.xcore.xpair.xri2p1.rbody"
 
 
 def write_point(path, vectors, frequencies=(tone.IF_HZ, tone.IF_HZ + 1e6)):
@@ -43,6 +45,13 @@ def test_shares_are_of_power_not_amplitude(tmp_path):
     assert result["groups"]["load_pmos"] == pytest.approx(64.0, abs=1e-6)
     assert result["density_nv"] == pytest.approx(5.0, rel=1e-9)
     assert sum(result["groups"].values()) == pytest.approx(100.0, abs=1e-9)
+
+
+def test_injection_legs_are_apart_from_the_pair(tmp_path):
+    path = write_point(tmp_path / "a.txt", with_generators({PAIR: 4e-9, LEG_PMOS: 2e-9, LEG_BODY: 1e-9}))
+    result = noise_split.split(noise_split.read_point(path))
+    assert result["groups"]["gm_pair"] == pytest.approx(100 * 16 / 21, abs=1e-6)
+    assert result["groups"]["injection"] == pytest.approx(100 * 5 / 21, abs=1e-6)
 
 
 def test_body_and_head_make_one_resistor(tmp_path):

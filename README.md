@@ -7,9 +7,10 @@ its conversion gain near a nominal value after a 3-bit trim of the RF pair's
 current. The RF pair's gm is raised by resistive current injection: res_high_po
 legs from vdd feed part of the pair's current into the quad's source nodes, so
 the quad and the load carry less current and keep their headroom. Each trim pin
-switches one leg a side, which carries half of the tail step that the pin adds,
+turns on one leg a side, which carries half of the tail step that the pin adds,
 so the trim moves the pair's current and the quad and the load carry the same
-current at every code. Only nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1
+current at every code. A leg is a resistor over a PMOS whose gate the bias sets
+from a replica leg, so its current follows I_nom at every corner and supply. Only nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1
 are used.
 
 The datasheet is [doc/datasheet.md](doc/datasheet.md), with its rows table in
@@ -20,7 +21,7 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md), with its rows table in
 ```
                       +------------------------- core --------------------------+
  RF 2 x 50 ohm        | gm_pair   M1/M2 on tail M0, R_T 2 x 50 ohm to vg_rf,    |
- --> T-match -------->|           R_inj legs from vdd to xp and xn, switched    |
+ --> T-match -------->|           R_inj legs from vdd over PMOS to xp and xn    |
                       |              | xp, xn                                   |
  LO 2 x 50 ohm        | quad      M3-M6, R_LO from v_locm                       | op, on
  --> L-match -------->|              |                                          |-------+
@@ -28,8 +29,8 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md), with its rows table in
                       +---------------------------------------------------------+       |
                                                                                         v
  trim2..0 --> bias   cascoded beta multiplier on R_B (R_L's width), ifbuf x 2 (source followers)
-                     start-up, trim legs, replicas                      | ifp, ifn
-                     (vg_rf nb_tail v_locm v_cmref nb_cm nb_sf trim2..0_n)  v  1 kohm || 200 fF
+                     start-up, trim legs, replicas, tail reference      | ifp, ifn
+                     (vg_rf nb_tail v_locm v_cmref nb_cm nb_sf inj2..0)     v  1 kohm || 200 fF
 ```
 
 The cells are hand-written SPICE subcircuits in cells/: gm_pair, quad, load,
@@ -54,7 +55,7 @@ build/layout/core.gds. The RF pair is interdigitated ABBA with dummies, the quad
 is a common-centroid 2x2 of unit pairs, R_T, R_inj, R_L and R_S are interleaved
 arrays with dummy ends, and the load PMOS and CMFB inputs are common centroid. RF
 and LO routes are mirrored about the centre line at equal lengths (163.3 um for
-rfp and rfn, 91.8 um for lop and lon). The core is 104.3 x 190.4 um.
+rfp and rfn, 91.8 um for lop and lon). The core is 104.3 x 187.5 um.
 
 ![drawn core](doc/core_layout.png)
 
@@ -64,48 +65,51 @@ the mixer testbench at code 3 alone (benches/mixer_code3.sp). The mixer, IF band
 and code 3 decks include one circuit, benches/mixer_circuit.sp, which the
 command benches read as well. In
 signoff/gaymix.toml the core carries its layout key, so every row runs on the
-extracted core (capacitance only), while bias and ifbuf stay schematics. The
-extraction costs 1.0 dB of gain at tt (8.73 against 9.73 dB on the schematic
-core, mixer bench). The injection legs and their six switches sit in a row of
-their own between the RF pair and the quad, and add about 5 fF of wiring to xp
-and to xn (103.6 and 102.1 fF in all, build/extracted/core.spice).
+extracted core (capacitance only), while bias and ifbuf stay schematics in that
+configuration. The extraction costs 0.86 dB of gain at tt (8.89 against 9.75 dB
+on the schematic core, mixer bench; runs/schematic.txt and the sign-off run).
+The injection legs' ten resistor units and six PMOS sit in a band of their own
+between the RF pair and the quad. The PMOS drains add about 35 fF to xp and to
+xn (137.7 and 140.0 fF in all, build/extracted/core.spice), and the xp and xn
+routes are 170.2 and 175.4 um long.
 
 ## Results
 
 The sign-off figures are from `signoff run signoff/gaymix.toml` (the run that
-`make test` makes) in the clean-clone `.ci/run` of commit f679eeb, recorded in
-runs/signoff_extracted.md. That run took 21.0 minutes on 8 cores, with 297
-ngspice runs of 8591 s in all (scripts/cpu_time.py), and signoff/core.toml
+`make test` makes) in the clean-clone `.ci/run` of commit 7de375e, recorded in
+runs/signoff_extracted.md. That run took about 24 minutes on 8 cores, with 281
+ngspice runs of 9118 s in all (scripts/cpu_time.py), and signoff/core.toml
 signed off (SIGNOFF PASS). Rows marked pending are on the open list,
 signoff/pending. signoff's own table words every status as "on the schematic";
 the core there is extracted, which its notes confirm (a `tool:` row in the open
-list). The schematic core column is from scratch runs of this design
-(`signoff sim --schematic`), not recorded apart from the lines named here.
+list). The schematic core column is from runs/schematic.txt (`signoff sim
+--schematic` of the same commit).
 
-| Row | Limit | Extracted core, worst, where | Extracted, tt | Status |
-|---|---|---|---|---|
-| function_tt, gain at code 3 | at least 6 dB | 8.73 dB (9.73 dB on the schematic core) | 8.73 dB | met |
-| function, gain at code 7 | at least 6 dB | 8.74 dB, ff_hot | 9.81 dB | met |
-| gain, trimmed, at 1.71 and 1.89 V | at least 6 dB | 7.84 dB, ff_hot 1.71 V | 8.65 / 8.78 dB | met |
-| gain_spread, trimmed | ±1 dB | -0.88 dB, ff_hot 1.71 V; +0.15 dB, ss_cold 1.89 V | -0.07 / +0.05 dB | met |
-| gain_spread_mismatch, 3 sigma of 10 samples | ±1 dB | -0.665 dB, tt 85 C 1.71 V; +0.462 dB, tt -40 C 1.89 V | | met |
-| gain_spread_untrimmed (printed) | none | -1.09 dB, ff_hot 1.71 V | -0.07 / +0.05 dB | printed |
-| s11, 3.168 to 3.696 GHz | at most -9 dB | -14.05 dB, ss_hot | | met |
-| p1db, model, trimmed code | at least -22 dBm | -12.87 dBm, ss_cold | | met |
-| iip3, model, trimmed code | at least -12 dBm | -3.24 dBm, ss_cold | | met |
-| model_agreement, gain at code 3 | at most 0.5 dB | 0.062 dB, ff_cold | | met |
-| supply_current, code 7 | at most 12 mA | 10.94 mA at ff_hot, 1.89 V (mixer bench there) | 7.73 mA | met |
-| cmfb_stability, codes 0 and 7 | at least 45 deg | 75.4 deg, ff_cold | | met |
-| bias_startup, 1 and 100 us ramps | at most 5 us | 0.032 us, ss_cold | 0 us | met |
-| nf_dsb (stretch, estimate) | at most 12 dB | | 14.83 dB | missed, pending |
-| lo_rf_isolation (stretch), 10 samples | at least 40 dB | 64.0 dB | | met |
+| Row | Limit | Extracted core, worst, where | Extracted, tt | Schematic core, worst | Status |
+|---|---|---|---|---|---|
+| function_tt, gain at code 3 | at least 6 dB | 8.89 dB | 8.89 dB | 9.75 dB | met |
+| function, gain at code 7 | at least 6 dB | 9.01 dB, ff_hot | 10.04 dB | 10.08 dB, ff_hot | met |
+| gain, trimmed, at 1.71 and 1.89 V | at least 6 dB | 8.05 dB, ff_hot 1.71 V | 8.81 / 8.95 dB | | met |
+| gain_spread, trimmed | ±1 dB | -0.85 dB, ff_hot 1.71 V; +0.39 dB, ss_cold 1.89 V | -0.08 / +0.05 dB | | met |
+| gain_spread_mismatch, 3 sigma of 10 samples | ±1 dB | +0.631 dB, tt -40 C 1.89 V; -0.567 dB, tt 85 C 1.71 V | | | met |
+| gain_spread_untrimmed (printed) | none | -1.13 dB, ff_hot 1.71 V | -0.08 / +0.05 dB | | printed |
+| s11, 3.168 to 3.696 GHz | at most -9 dB | -14.12 dB, ff_cold | | -15.67 dB, ff_cold | met |
+| p1db, model, trimmed code | at least -22 dBm | -12.67 dBm, ss_cold | | | met |
+| iip3, model, trimmed code | at least -12 dBm | -3.04 dBm, ss_cold | | | met |
+| model_agreement, gain at code 3 | at most 0.5 dB | 0.087 dB, ff_cold | | | met |
+| supply_current, code 7 | at most 12 mA | 11.41 mA at ff_hot, 1.89 V (schematic, runs/schematic.txt) | 8.11 mA | 8.11 mA, tt | met |
+| cmfb_stability, codes 0 and 7 | at least 45 deg | 77.9 deg, ff_cold | | 77.5 deg, ff_cold | met |
+| bias_startup, 1 and 100 us ramps | at most 5 us | 0.118 us, ss_cold | 0 us | | met |
+| nf_dsb (stretch, estimate) | at most 12 dB | | 14.9 dB | | missed, pending |
+| lo_rf_isolation (stretch), 10 samples | at least 40 dB | 63.6 dB | | | met |
 
-The trim bench picks code 3 at tt and ss and code 4 at ff. The gain at ff
-falls 0.80 dB from 27 C and 1.8 V to 85 C and 1.71 V at code 4 (runs/codes.txt,
-runs/codes_hot.txt), which is most of the -0.88 dB spread there. Over 10
-mismatch samples at ff, 85 C and 1.71 V, outside CI, the trimmed gain less the
-nominal spans -1.01 to -0.63 dB, and the mean less 3 sigma is -1.18 dB
-(runs/mismatch_hot.txt). The locked mismatch row holds tt's samples only.
+The spread at each corner and supply end (1.71 / 1.89 V) is -0.08 / +0.05 dB
+at tt, +0.28 / +0.39 dB at ss_cold, -0.29 / -0.11 dB at ss_hot, +0.17 /
++0.27 dB at ff_cold and -0.85 / -0.60 dB at ff_hot. The trim bench picks code 3
+at tt and ss and code 4 at ff. The ff_hot place stays outside the ±0.7 dB that
+the design aims at: at code 4 the gain at ff falls 0.73 dB from 27 C and 1.8 V
+(8.78 dB) to 85 C and 1.71 V (8.05 dB). The locked mismatch row holds tt's
+samples only.
 
 Planted faults, each a patch in tests/faults/ that signoff applies to a copy:
 
@@ -120,57 +124,74 @@ Planted faults, each a patch in tests/faults/ that signoff applies to a copy:
 Rows of the project's own, from the IF band, trim and operating benches. The
 operating bench runs at both supply ends at codes 0, 3 and 7, which bracket
 every trimmed code, with the LO running and the RF at -22 dBm, and once more at
-code 3 with the LO 1 dB above 0 dBm for the gate peak. It does not run at each
-corner's own trimmed code. Figures from the same sign-off run:
+code 3 with the LO 1 dB above 0 dBm for the gate peak. It holds copies of the
+load PMOS and of M1 and M2 at the drawn devices' voltages for their saturation
+voltage and 2 Id/gm. It does not run at each corner's own trimmed code. Figures
+from the same sign-off run:
 
-| Row | Limit | Extracted core, worst, where | Extracted, tt | Status |
+| Row | Limit | Extracted core, worst, where | Extracted, tt 1.71 V | Status |
 |---|---|---|---|---|
-| if_flatness, 66 and 528 MHz IF against 264 MHz | at most 1.5 dB | 1.47 dB, ss_hot | 1.07 dB | met |
-| trim_target | ±0.05 dB | | -0.0001 dB | met |
-| quad_current, per side, code 3 | at least 0.9 mA | 0.91 mA, ss_cold 1.89 V | | met |
-| quad_current_code0 | at least 0.2 mA | 1.09 mA, ss_cold 1.89 V | | met |
-| quad_headroom, least op - xp | at least 0.25 V | 0.234 V, ss_hot 1.89 V | 0.245 V | pending |
-| pair_headroom, least xp - tail | at least 0.25 V | 0.270 V, ff_hot 1.71 V | | met |
-| tail_headroom | at least 0.25 V | 0.185 V, ss_cold 1.71 V | 0.246 V | pending |
-| lo_gate_peak, LO at +1 dBm | at most 1.95 V | 1.9425 V, ss_hot 1.89 V | | met |
-| pmos_headroom | at least 0.35 V | 0.382 V, ff_hot 1.71 V | | met |
-| if_dc | at least 0.3 V | 0.279 V, ss_cold 1.71 V | 0.357 V | pending |
-| quad_headroom_code7 | at least 0.25 V | 0.224 V, ss_hot 1.89 V | | pending |
-| pair_headroom_code7 | at least 0.25 V | 0.284 V, ff_hot 1.71 V | | met |
-| tail_headroom_code7 | at least 0.25 V | 0.172 V, ss_cold 1.71 V | | pending |
-| pmos_headroom_code7 | at least 0.35 V | 0.382 V, ss_hot 1.71 V | | met |
-| if_dc_code7 | at least 0.3 V | 0.280 V, ss_cold 1.71 V | | pending |
-| cmfb_offset_code7, op or on against v_cmref | at most 20 mV | 16.8 mV, ff_hot 1.71 V | 2.9 mV | met |
-| pmos_saturation_code7, least Vsd less Vdsat | at least 0.15 V | 0.093 V, ff_hot 1.71 V; 0.131 V, ss_hot 1.71 V | 0.207 V | pending |
-| cmfb_drive_code7, OTA output above its tail | at least 0.2 V | 0.240 V, ff_cold 1.71 V | | met |
+| if_flatness, 66 and 528 MHz IF against 264 MHz | at most 1.5 dB | 1.37 dB, ss_hot | 1.00 dB (1.8 V) | met |
+| trim_target | ±0.05 dB | | -0.00003 dB | met |
+| quad_current, per side, code 3 | at least 0.9 mA | 1.093 mA, ss_cold 1.89 V | 1.617 mA | met |
+| quad_current_code0 | at least 0.2 mA | 1.088 mA, ss_cold 1.89 V | 1.601 mA | met |
+| quad_current_code7 | at least 0.9 mA | 1.100 mA, ss_cold 1.89 V | 1.634 mA | met |
+| quad_headroom, least op - xp | at least 0.25 V | 0.261 V, ss_hot 1.89 V | 0.300 V | met |
+| pair_headroom, least xp - tail | at least 0.25 V | 0.240 V, ff_cold 1.71 V | 0.279 V | pending |
+| pair_margin, least xp - tail less (2 Id/gm + 0.1 V) | at least 0 V | -0.022 V, ff_hot 1.71 V | -0.005 V | pending |
+| tail_headroom | at least 0.25 V | 0.261 V, ss_cold 1.89 V | 0.278 V | met |
+| lo_gate_peak, LO at +1 dBm | at most 1.95 V | 1.921 V, ss_hot 1.89 V | 1.824 V | met |
+| pmos_headroom | at least 0.35 V | 0.370 V, ff_hot 1.71 V | 0.388 V | met |
+| if_dc | at least 0.3 V | 0.349 V, ss_cold 1.71 V | 0.386 V | met |
+| quad_headroom_code7 | at least 0.25 V | 0.247 V, ss_hot 1.89 V | 0.287 V | pending |
+| pair_headroom_code7 | at least 0.25 V | 0.251 V, ff_cold 1.71 V | 0.293 V | met |
+| pair_margin_code7 | at least 0 V | -0.032 V, ff_hot 1.71 V | -0.014 V | pending |
+| tail_headroom_code7 | at least 0.25 V | 0.246 V, ff_cold 1.89 V | 0.260 V | pending |
+| pmos_headroom_code7 | at least 0.35 V | 0.364 V, ff_hot 1.71 V | 0.380 V | met |
+| if_dc_code7 | at least 0.3 V | 0.349 V, ss_cold 1.71 V | 0.386 V | met |
+| cmfb_offset_code7, op or on against v_cmref | at most 20 mV | 11.4 mV, ff_hot 1.71 V | 4.5 mV | met |
+| pmos_saturation_code7, least Vsd less Vdsat | at least 0.15 V | 0.096 V, ff_hot 1.71 V; 0.131 V, ss_hot 1.71 V | 0.169 V | pending |
+| cmfb_drive_code7, OTA output above its tail | at least 0.2 V | 0.229 V, ss_cold 1.71 V | 0.336 V | met |
 
-Runs outside CI on this design, with the extracted core:
+The quad current per side at codes 0, 3 and 7 is 1.090, 1.106 and 1.129 mA at
+ss_cold and 1.71 V, 1.088, 1.093 and 1.101 mA at ss_cold and 1.89 V, and 2.324,
+2.342 and 2.351 mA at ff_hot and 1.71 V. The node budget at code 7 at ff 85 C
+1.71 V, ss 85 C at both supply ends and ss -40 C 1.71 V is in the design review
+(doc/design_review.rst, node budget at code 7).
+
+Runs outside CI on this design (commit 7de375e, the injection group of
+`make noise` added after it), with the extracted core unless the line says
+schematic:
 
 | Check | Result | Run |
 |---|---|---|
-| gain over codes 0 to 7, 27 C, 1.8 V | -1.19 to +1.09 dB about code 3 at tt; steps of 0.45 to 0.25 dB at tt, 0.46 to 0.26 dB at ss and 0.43 to 0.23 dB at ff | make codes |
-| gain over codes 0 to 7 at ff, 85 C, 1.71 V | steps of 0.37 to 0.17 dB, 0.74 to 0.86 of the 27 C steps | make codes-hot |
-| trimmed gain over 10 mismatch samples at ff, 85 C, 1.71 V | mean -0.80 dB, 3 sigma 0.38 dB, -1.18 dB at the mean less 3 sigma | make mismatch-hot |
-| gain_spread_mismatch, attempt 4 | -0.665 dB (tt, 85 C, 1.71 V) | runs/gain_spread_mismatch_attempt4.txt |
+| gain over codes 0 to 7, 27 C, 1.8 V | -1.22 to +1.15 dB about code 3 at tt; steps of 0.45 to 0.25 dB at tt, 0.47 to 0.27 dB at ss and 0.43 to 0.23 dB at ff | make codes |
+| gain over codes 0 to 7 at ff, 85 C, 1.71 V | steps of 0.40 to 0.21 dB, 0.89 to 0.94 of the 27 C steps | make codes-hot |
+| trimmed gain at ff over temperature | at code 4, 8.78 dB at 27 C and 1.8 V, 8.05 dB at 85 C and 1.71 V: it falls 0.73 dB, against the 0.4 dB aimed at (0.80 dB before) | make codes, make temperature |
+| trimmed gain over 10 mismatch samples at ff, 85 C, 1.71 V | -0.906 to -0.718 dB less the nominal, codes 3 to 5; mean less 3 sigma -0.989 dB, against the -0.85 dB aimed at (-1.18 dB before) | make mismatch-hot |
+| gain at code 3 with the LO 3 dB under 0 dBm | -0.46 dB at tt, -0.43 dB at ss_cold, -0.59 dB at ff_hot against nominal drive; ff_hot is outside the 0.5 dB asked for | make lo-drive |
+| trimmed gain against temperature at both supply ends, tt, ss and ff | 8.05 dB (ff, 85 C, 1.71 V) to 9.28 dB (ss, -40 C, 1.89 V); tt moves +0.34 / +0.30 dB at -40 C and -0.32 / -0.26 dB at 85 C from 27 C (1.71 / 1.89 V); make exits 1 because signoff judges the tt-only trim_target row at ss and ff | make temperature |
+| gain spread budget at the trimmed codes | worst half step 0.23 dB (tt, ss) and 0.22 dB (ff); process and trim residual +0.12 dB at ss and -0.12 dB at ff; supply -0.10 to +0.06 dB; temperature -0.63 dB at ff_hot 1.71 V, -0.33 dB at ss_hot and +0.38 dB at ff_cold; mismatch 3 sigma 0.18 to 0.25 dB; extraction 0.86 dB; every place closes within 0.01 dB | make budget |
+| shortest bench of each block at ss, -40 C with low res and cap, and at ff, 85 C with high res and cap, both at 1.71 V | every locked row met (spread -0.68 / +0.31 dB, S11 -13.99 dB); pair_headroom 0.242 V, pair_margin -0.028 V and pmos_headroom_code7 0.345 V (ss, cold, low res) and quad_headroom_code7 0.238 V and tail_headroom_code7 0.248 V (ff, hot, high res) miss; trim_target, a row of tt alone, prints as missed there | make crossings |
+| drift terms at every corner and both supply ends (schematic, code 3) | from ff -40 C to ff 85 C at 1.71 V the gain falls 0.76 dB with gm and Z_out within 0.1 dB; the output pole sits at 750 MHz or above; the pair's Vds in a held state is 0.067 V over 2 Id/gm at ff_hot | make drift |
+| device shares of the IF noise at 264 MHz in each held LO state, tt (schematic, estimate) | M1 and M2 30.7% each; the injection legs, resistors and PMOS together 1.3%; by block, the RF pair with R_T 78.4%, load R_S 6.3%, load PMOS 6.2%, load R_L 3.1% | make noise |
+| gain at the mixer testbench's 5 ps largest step against 2.5 ps, tt, ss_cold and ff_hot | 0.0036 to 0.0063 dB higher | make step |
+| op figures at the op bench's 5 ps largest step against 2.5 ps, tt, ss_cold and ff_hot, both supply ends | within 0.65 mV and 0.022 uA | make op-step |
+| gain_spread_mismatch, attempt 4 (earlier design, switched injection) | -0.665 dB (tt, 85 C, 1.71 V) | runs/gain_spread_mismatch_attempt4.txt |
 
-The runs below were made on the earlier design (a fixed 2 kohm injection a
-side, tail steps of 0.1 I_nom, the multiplier at L = 0.25, three R_S legs) and
-have not been made again on this one:
+The runs below were made on earlier designs (most on the fixed 2 kohm
+injection, tail steps of 0.1 I_nom, the multiplier at L = 0.25 and three R_S
+legs) and have not been made again on this one:
 
 | Check | Result | Run |
 |---|---|---|
-| drift terms at every corner and both supply ends (schematic) | supply moves the gain 0.03 to 0.19 dB; from -40 to 85 C at 1.71 V it falls 0.88 dB at ff and 0.46 dB at ss; the output pole sits at 750 MHz or above | make drift |
 | bias currents over the supply (schematic) | every current within 0.1%, the v_locm leg within 0.9%; 0.42 mA at tt | make bias |
 | quad current over the LO period (schematic) | one side falls to 3.5 uA at ss_cold and lies below the RF current peak for 34% of the period; above 0.6 mA at ff_hot | make quad-gaps |
 | gain at -40 and -50 dBm | differ by 0.0011 dB | make levels |
-| gain at the mixer testbench's 4 ps largest step against 2 ps, tt, ss_cold and ff_hot | 0.0033 to 0.0040 dB higher | make step |
-| op figures at the op bench's 4 ps largest step against 2 ps, tt, ss_cold and ff_hot | within 0.63 mV and 0.38 uA | make op-step |
 | op figures after 34.09 ns of settling against 49.24 ns, every corner | within 0.37 mV and 0.45 uA | make op-settling |
 | gain at -22 dBm against -40 dBm | 0.07 dB lower at tt, 0.12 dB at ss_cold, 0.08 dB at ss_hot | make compression |
 | CMFB margin, Tian's method against voltage injection, code 0 | within 0.26 deg at tt and ss_cold | make tian |
 | 150 uA common-mode step into op and on, codes 0, 3 and 7 | settles within 1 mV in 15 to 38 ns; at code 7 op sits 41 mV below v_cmref at ss_hot (pending) | make cm-step |
-| shortest bench of each block at ss, -40 C with low res and cap, and at ff, 85 C with high res and cap, both at 1.71 V | every locked row met; quad_headroom (0.218 V) and tail_headroom (0.219 V) miss as at the locked corners; trim_target, a row of tt alone, prints as missed there | make crossings |
-| device shares of the IF noise at 264 MHz in each held LO state, tt (schematic, estimate) | the three largest devices are M1 and M2 (31.2% each) and one R_T leg (2.9%); by block, the RF pair with R_T 80%, load R_S 6.6%, load PMOS 5.1%, load R_L 3.3% | make noise |
 | model against the transistors at codes 0, 3 and 7, 27 C, 1.8 V, tt, ss and ff | within 0.024 dB at every code and process | make model-codes |
 | model at every corner: trim code, line-up, fit, P1dB and IIP3 | codes 3, 2, 2, 5, 5 (tt, ss, ff), as the trim bench picks; P1dB -13.14 to -8.42 dBm, IIP3 -3.51 to +1.21 dBm | make model |
 | whole-mixer level sweep at the trimmed code, ss_cold and ss_hot | P1dB -13.04 dBm at ss_cold and -11.28 dBm at ss_hot, beside the model's -13.14 and -11.25 dBm | make level-sweep |
@@ -179,9 +200,7 @@ have not been made again on this one:
 | untrimmed IF offset, LO running, RF idle, 10 mismatch samples at tt | -5.2 to +7.7 mV, mean 0.76 mV, standard deviation 3.54 mV | make if-offset |
 | S11 at five frequencies across band 1, tt, ss_cold and ff_hot | -16.8 to -14.0 dB, worst at 3.696 GHz | make s11-band |
 | gain at IF from 66 to 528 MHz, tt | +0.34 dB at 66 MHz and -1.08 dB at 528 MHz against 264 MHz | make if-response |
-| trimmed gain against temperature at both supply ends, tt, ss and ff | 8.07 dB (ff, 85 C, 1.71 V) to 9.50 dB (ff, -40 C, 1.89 V); make exits 1 because signoff judges the tt-only trim_target row at ss and ff | make temperature |
 | drawn core and device areas | core 101.1 x 164.7 um; the undrawn bias and buffers hold 2551 um2 of devices | make area |
-| gain spread budget at the trimmed codes, from the CI run's trim bench and rows, with the extraction term against the recorded schematic run | trim residual -0.20 to +0.16 dB, supply half span 0.03 to 0.16 dB, temperature term -0.83 dB at ff_hot and +0.41 dB at ff_cold, mismatch 3 sigma 0.31 to 0.60 dB, extraction 0.87 dB; the terms add to every measured spread within 0.0001 dB | make budget |
 
 ## Commands
 
