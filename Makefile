@@ -9,10 +9,14 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 mixer: layout
 	signoff sim signoff/gaymix.toml mixer --corner tt
 
-# Core layout: build/layout/core.mag and core.gds
+# Layouts: build/layout/NAME.gds, with each top cell's .mag files in build/layout/NAME/
+# Magic exits 0 when its script fails, so each GDS is removed first and tested after.
 layout:
+	rm -f build/layout/core.gds build/layout/ifbuf.gds
 	$(MAGIC) layout/core.tcl </dev/null
 	test -s build/layout/core.gds
+	$(MAGIC) layout/ifbuf.tcl </dev/null
+	test -s build/layout/ifbuf.gds
 
 # What CI runs: unit tests, the layout, then every sign-off configuration, then the open items
 test:

@@ -20,6 +20,8 @@ cw_nbt nb_tail 0 10f
 cw_locm v_locm 0 10f
 cw_ifp ifp 0 15f
 cw_ifn ifn 0 15f
+cw_bufp ifp 0 10f
+cw_bufn ifn 0 10f
 
 * COMMON-MODE STEP
 * 150 uA, a tenth of the quad's current per side, into both outputs for 300 ns

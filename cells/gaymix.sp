@@ -12,4 +12,8 @@ cw_nbt nb_tail vss 10f
 cw_locm v_locm vss 10f
 cw_ifp ifp vss 15f
 cw_ifn ifn vss 15f
+* the IF buffers' own output wiring, held here while the buffers are
+* simulated from their schematic, since a drawn cell holds no wire load
+cw_bufp ifp vss 10f
+cw_bufn ifn vss 10f
 .ends gaymix

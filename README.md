@@ -50,11 +50,12 @@ T-match and L-match are lumped bench fixtures with Q = 10 in benches/match/.
 
 The core (gm_pair, quad and load) is drawn by layout/core.tcl, a Magic script
 that places the kit's device generators and routes by hand. `make layout` writes
-build/layout/core.gds. The RF pair is interdigitated ABBA with dummies, the quad
-is a common-centroid 2x2 of unit pairs, R_T, R_inj, R_L and R_S are interleaved
-arrays with dummy ends, and the load PMOS and CMFB inputs are common centroid. RF
-and LO routes are mirrored about the centre line at equal lengths (163.3 um for
-rfp and rfn, 91.8 um for lop and lon). The core is 104.3 x 190.4 um.
+build/layout/core.gds and build/layout/ifbuf.gds. The RF pair is interdigitated
+ABBA with dummies, the quad is a common-centroid 2x2 of unit pairs, R_T, R_inj,
+R_L and R_S are interleaved arrays with dummy ends, and the load PMOS and CMFB
+inputs are common centroid. RF and LO routes are mirrored about the centre line
+at equal lengths (163.3 um for rfp and rfn, 91.8 um for lop and lon). The core
+is 104.3 x 187.5 um.
 
 ![drawn core](doc/core_layout.png)
 
@@ -69,6 +70,22 @@ extraction costs 1.0 dB of gain at tt (8.73 against 9.73 dB on the schematic
 core, mixer bench). The injection legs and their six switches sit in a row of
 their own between the RF pair and the quad, and add about 5 fF of wiring to xp
 and to xn (103.6 and 102.1 fF in all, build/extracted/core.spice).
+
+The IF buffer is drawn by layout/ifbuf.tcl. Its unit cells, placement, channels
+and rails come from layout/units.tcl, which core.tcl sources as well. The
+follower is two 12-finger units side by side above one row of the twelve sink
+fingers, which has a two-finger dummy at each end. Since the dummies close the
+row's ends, the sink's drains rise on m3 to the follower's source, its sources
+to the ring tie and its gate falls to the nb_sf line below the row. The cell is
+35.9 x 14.7 um, with in and nb_sf on m2 at the west edge, out on m2 at the east
+edge, and vdd and vss on the m3 rails. signoff/ifbuf.toml checks DRC, LVS and
+extraction of the buffer alone, with one row on its gain into the IF load
+(benches/ifbuf_gain.sp), at least -3 dB against the budget's -2.5 dB. The gain
+is -2.30 dB at worst after extraction (ss_hot) and -2.27 dB on the schematic.
+Extraction puts 52 fF of wiring and finger coupling on out and 19 fF on in. In
+signoff/gaymix.toml the buffers are still schematics, so the 10 fF estimate of
+their output wiring is held in cells/gaymix.sp, and in the benches that write
+the top level out, since a drawn cell holds no wire load.
 
 ## Results
 
@@ -185,10 +202,10 @@ have not been made again on this one:
 
 ## Commands
 
-    make          # the core's layout, then the mixer bench at the typical corner: gain at codes 3 and 7, supply current
+    make          # the layouts, then the mixer bench at the typical corner: gain at codes 3 and 7, supply current
     make test     # unit tests, then signoff run on every configuration in signoff/, then the open items
 
-    make layout   # the core's GDS under build/layout
+    make layout   # the core's and the IF buffer's GDS under build/layout
     make plots    # the datasheet's curves and rows table, from runs/ and build/signoff/gaymix
 
 `make codes`, `make codes-hot`, `make mismatch-hot`, `make levels`, `make step`,
