@@ -50,30 +50,13 @@ set ib_op = "$&@m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]"
 echo "ib_op_ua = $&ib_op_ua"
 echo "idd_op_ma = $&idd_op_ma"
 
-* Settle is the last time after the ramp at which the multiplier's current lies
-* outside 5% of its design point. It becomes the run's length after the ramp when
-* the current ends outside, when the start-up device ends above 1% of it, or when
-* the design point is not a running bias.
-
 * 1 US RAMP
 tran 5n 7u 0 20n uic
   let ib = @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
   let ist = abs(@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[id]) - abs(@m.xdut.xbias.xmn2.msky130_fd_pr__nfet_01v8[id])
-  let last = length(time) - 1
-  let runlen = time[last] - 1e-6
-  let bad = (abs(ib/$ib_op - 1) gt 0.05) * (time ge 1e-6)
-  let s = vecmax(bad*(time - 1e-6)) + 0
-  let ist_pct = 100*abs(ist[last])/(abs(ib[last]) + 1e-15)
-  let idd_end_ma = -1e3*i(vsup)[last]
-  if ist_pct > 1
-    let s = runlen
-  end
-  if $ib_op < 10e-6
-    let s = runlen
-  end
-  let s_us = s*1e6
-  set s_fast = "$&s_us"
-  echo "ramp_us = 1 settle_ramp_us = $&s_us startup_end_pct = $&ist_pct idd_end_ma = $&idd_end_ma"
+  set ramp = 1e-6
+  source $ROOT/benches/settle.ngs
+  set s_fast = "$settle_us"
 
 * 100 US RAMP
 alterparam tramp=100u
@@ -81,21 +64,9 @@ reset
 tran 100n 106u 0 200n uic
   let ib = @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
   let ist = abs(@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[id]) - abs(@m.xdut.xbias.xmn2.msky130_fd_pr__nfet_01v8[id])
-  let last = length(time) - 1
-  let runlen = time[last] - 100e-6
-  let bad = (abs(ib/$ib_op - 1) gt 0.05) * (time ge 100e-6)
-  let s = vecmax(bad*(time - 100e-6)) + 0
-  let ist_pct = 100*abs(ist[last])/(abs(ib[last]) + 1e-15)
-  let idd_end_ma = -1e3*i(vsup)[last]
-  if ist_pct > 1
-    let s = runlen
-  end
-  if $ib_op < 10e-6
-    let s = runlen
-  end
-  let s_us = s*1e6
-  set s_slow = "$&s_us"
-  echo "ramp_us = 100 settle_ramp_us = $&s_us startup_end_pct = $&ist_pct idd_end_ma = $&idd_end_ma"
+  set ramp = 100e-6
+  source $ROOT/benches/settle.ngs
+  set s_slow = "$settle_us"
 
 * WORSE RAMP
 let worst = max($s_fast, $s_slow)
