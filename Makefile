@@ -12,11 +12,13 @@ mixer: layout
 # Layouts: build/layout/NAME.gds, with each top cell's .mag files in build/layout/NAME/
 # Magic exits 0 when its script fails, so each GDS is removed first and tested after.
 layout:
-	rm -f build/layout/core.gds build/layout/ifbuf.gds
+	rm -f build/layout/core.gds build/layout/ifbuf.gds build/layout/bias.gds
 	$(MAGIC) layout/core.tcl </dev/null
 	test -s build/layout/core.gds
 	$(MAGIC) layout/ifbuf.tcl </dev/null
 	test -s build/layout/ifbuf.gds
+	$(MAGIC) layout/bias.tcl </dev/null
+	test -s build/layout/bias.gds
 
 # What CI runs: unit tests, the layout, then every sign-off configuration, then the open items
 test:

@@ -25,6 +25,28 @@ proc cellbox {} {
 }
 
 # UNIT CELLS
+# Gate bars above and below the fingers, joined by a spine west of them with
+# a via to the gate line. Returns the first stripe's x, the pitch and the bars' y.
+proc gate_spine {type w L nf} {
+    set he [expr {($nf > 1 && $L < 0.185) ? 0.0925 : $L / 2.0}]
+    # Under L = 0.185 the generator spaces fingers as for 0.185, whose half
+    # snaps to 0.095 on its grid, so its pitch is 5 nm wider than dx and the
+    # spine nears the first stripe. 12 fingers still clear the spacing rule.
+    if {$nf > 12 && $L < 0.185} {error "more than 12 fingers at L = $L"}
+    set dx [expr {2 * $he + 0.29}]
+    set gpc [expr {$type eq "n" ? 0.275 : 0.32}]
+    set yg [expr {$w / 2.0 + $gpc}]
+    set pad [expr {max($L - 0.16, 0.17) / 2.0 + 0.06}]
+    set x0 [expr {-$nf * $dx / 2.0}]
+    set xg1 [expr {-$x0 - $dx / 2.0 + $pad}]
+    set xs [expr {$x0 - 0.29}]
+    paintbox m1 $xs [expr {$yg - 0.115}] $xg1 [expr {$yg + 0.115}]
+    paintbox m1 $xs [expr {-$yg - 0.115}] $xg1 [expr {-$yg + 0.115}]
+    paintbox m1 [expr {$xs - 0.26}] [expr {-$yg - 0.115}] $xs [expr {$yg + 0.155}]
+    paintbox via1 [expr {$xs - 0.26}] [expr {$yg - 0.165}] $xs [expr {$yg + 0.095}]
+    return [list $x0 $dx $yg]
+}
+
 # A MOS unit: gate bars joined by a spine, then m2 lines for gate, drain,
 # source and ring tie. Sources are the even stripes, so the outer ones.
 proc mos_unit {name spec {dummy 0}} {
@@ -43,24 +65,8 @@ proc mos_unit {name spec {dummy 0}} {
     sky130::sky130_fd_pr__${type}fet_01v8_draw $p
     lassign [cellbox] bx0 by0 bx1 by1
 
-    set he [expr {($nf > 1 && $L < 0.185) ? 0.0925 : $L / 2.0}]
-    # Under L = 0.185 the generator spaces fingers as for 0.185, whose half
-    # snaps to 0.095 on its grid, so its pitch is 5 nm wider than dx and the
-    # spine nears the first stripe. 12 fingers still clear the spacing rule.
-    if {$nf > 12 && $L < 0.185} {error "$name: more than 12 fingers at L = $L"}
-    set dx [expr {2 * $he + 0.29}]
-    set gpc [expr {$type eq "n" ? 0.275 : 0.32}]
-    set yg [expr {$w / 2.0 + $gpc}]
-    set pad [expr {max($L - 0.16, 0.17) / 2.0 + 0.06}]
-    set x0 [expr {-$nf * $dx / 2.0}]
-    set xg1 [expr {-$x0 - $dx / 2.0 + $pad}]
-
-    # gate bars and spine
+    lassign [gate_spine $type $w $L $nf] x0 dx yg
     set xs [expr {$x0 - 0.29}]
-    paintbox m1 $xs [expr {$yg - 0.115}] $xg1 [expr {$yg + 0.115}]
-    paintbox m1 $xs [expr {-$yg - 0.115}] $xg1 [expr {-$yg + 0.115}]
-    paintbox m1 [expr {$xs - 0.26}] [expr {-$yg - 0.115}] $xs [expr {$yg + 0.155}]
-    paintbox via1 [expr {$xs - 0.26}] [expr {$yg - 0.165}] $xs [expr {$yg + 0.095}]
 
     # m2 lines across the unit
     set xl [expr {$xs - 0.36}]
@@ -86,12 +92,7 @@ proc mos_unit {name spec {dummy 0}} {
         paintbox via1 [expr {$x - 0.13}] [expr {$y0 + 0.03}] [expr {$x + 0.13}] [expr {$y1 - 0.03}]
     }
 
-    # ring tie along its top side
-    set cw [expr {$bx1 - 0.45}]
-    paintbox m1 [expr {-$cw}] [expr {$ring - 0.16}] $cw [expr {$ring + 0.16}]
-    for {set x [expr {-$cw + 0.1}]} {$x < $cw - 0.3} {set x [expr {$x + 1.0}]} {
-        paintbox via1 $x [expr {$ring - 0.13}] [expr {$x + 0.26}] [expr {$ring + 0.13}]
-    }
+    ring_tie $bx1 $ring
     # a dummy has every line on its ring
     if {$dummy} {
         paintbox m2 $xl [lindex $sl 0] [expr {$xl + 0.3}] [lindex $tl 1]
@@ -99,6 +100,62 @@ proc mos_unit {name spec {dummy 0}} {
     save $name
     dict set term $name [dict create box [list $bx0 $by0 $bx1 $by1] x [list $xl $xr] \
         g $gl d $dl s $sl tie $tl]
+}
+
+# ring tie along its top side
+proc ring_tie {bx1 ring} {
+    set cw [expr {$bx1 - 0.45}]
+    paintbox m1 [expr {-$cw}] [expr {$ring - 0.16}] $cw [expr {$ring + 0.16}]
+    for {set x [expr {-$cw + 0.1}]} {$x < $cw - 0.3} {set x [expr {$x + 1.0}]} {
+        paintbox via1 $x [expr {$ring - 0.13}] [expr {$x + 0.26}] [expr {$ring + 0.13}]
+    }
+}
+
+# A single-finger unit too narrow for two m2 lines across it: source and
+# drain each take a short line at the stripes' middle, west and east to a pad
+# beyond the box. The gate line and the ring tie are as in mos_unit.
+proc narrow_unit {name spec} {
+    global term
+    dict with spec {}
+    load $name -silent
+    box values 0 0 0 0
+    set p [sky130::sky130_fd_pr__${type}fet_01v8_defaults]
+    dict set p w $W
+    dict set p l $L
+    dict set p nf 1
+    dict set p viagt 100
+    sky130::sky130_fd_pr__${type}fet_01v8_draw $p
+    lassign [cellbox] bx0 by0 bx1 by1
+    lassign [gate_spine $type $W $L 1] x0 dx yg
+    set xl [expr {$x0 - 0.65}]
+    set xr [expr {-$xl}]
+    set gl [list [expr {$yg - 0.235}] [expr {$yg + 0.165}]]
+    paintbox m2 $xl [lindex $gl 0] $xr [lindex $gl 1]
+
+    # source and drain lines, kept 0.14 under the gate line
+    set yc [expr {min(0.0, [lindex $gl 0] - 0.31)}]
+    set y0 [expr {$yc - 0.16}]
+    set y1 [expr {$yc + 0.16}]
+    foreach x [list $x0 [expr {$x0 + $dx}]] {
+        paintbox m1 [expr {$x - 0.145}] $y0 [expr {$x + 0.145}] $y1
+        paintbox via1 [expr {$x - 0.13}] [expr {$yc - 0.13}] [expr {$x + 0.13}] [expr {$yc + 0.13}]
+    }
+    paintbox m2 [expr {$xl - 1.6}] $y0 [expr {$x0 + 0.13}] $y1
+    paintbox m2 [expr {$x0 + $dx - 0.13}] $y0 [expr {$xr + 1.6}] $y1
+    set spad [list [expr {$xl - 1.6}] [expr {$xl - 1.1}] [expr {$yc - 0.25}] [expr {$yc + 0.25}]]
+    set dpad [list [expr {$xr + 1.1}] [expr {$xr + 1.6}] [expr {$yc - 0.25}] [expr {$yc + 0.25}]]
+    foreach pad [list $spad $dpad] {
+        lassign $pad a b c d
+        paintbox m2 $a $c $b $d
+    }
+
+    set ring [expr {$by1 - 0.265}]
+    set tl [list [expr {$ring - 0.18}] [expr {$ring + 0.18}]]
+    paintbox m2 $bx0 [lindex $tl 0] $bx1 [lindex $tl 1]
+    ring_tie $bx1 $ring
+    save $name
+    dict set term $name [dict create box [list $bx0 $by0 $bx1 $by1] x [list $xl $xr] \
+        g $gl tie $tl spad $spad dpad $dpad]
 }
 
 # A resistor array: legs side by side, m2 pads on both ends of each leg.
@@ -125,13 +182,15 @@ proc res_unit {name spec sides} {
     set pads {}
     for {set i 0} {$i < $legs + 2} {incr i} {
         set x [expr {($i - ($legs + 1) / 2.0) * $pitch}]
-        set hw [expr {$W / 2.0 - 0.1}]
+        set hw [expr {max($W / 2.0 - 0.1, 0.25)}]
         if {$i == 0 || $i == $legs + 1} {
             paintbox m1 [expr {$x - 0.3}] [expr {-$y1}] [expr {$x + 0.3}] [expr {$ring + 0.1}]
             continue
         }
         foreach {end a b} [list top $y0 $y1 bot [expr {-$y1}] [expr {-$y0}]] {
             paintbox m2 [expr {$x - $hw}] $a [expr {$x + $hw}] $b
+            # the narrowest heads are widened on m1 to hold the via
+            if {$W < 0.69} {paintbox m1 [expr {$x - $hw}] $a [expr {$x + $hw}] $b}
             paintbox via1 [expr {$x - $hw + 0.06}] [expr {$a + 0.06}] [expr {$x + $hw - 0.06}] [expr {$b - 0.06}]
             lappend pads $end$i [list [expr {$x - $hw}] [expr {$x + $hw}] $a $b]
         }
