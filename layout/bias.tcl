@@ -159,7 +159,10 @@ proc hook_pad {inst pad net ch {side {}}} {
     drop $net $x 0.5 $t [dict get $ch $net]
 }
 
-# the tracks of every channel, for the lanes and the MIM stubs
+# The tracks of every channel, for the lanes and the MIM stubs. The bias
+# carries under a milliampere, so its tracks are narrower than the core's.
+set pitch 1.0
+set wide 0.5
 set channels {}
 proc open_channel {y names} {
     global channels
@@ -332,7 +335,7 @@ dict for {net sizes} $legs {
 }
 set order [lsort -real -index 0 $order]
 set supply_lines {}
-set per_row 23
+set per_row 17
 set pairs [expr {([llength $order] + $per_row - 1) / $per_row}]
 for {set p 0} {$p < $pairs} {incr p} {
     set slice [lrange $order [expr {$p * $per_row}] [expr {($p + 1) * $per_row - 1}]]
@@ -369,6 +372,12 @@ for {set p 0} {$p < $pairs} {incr p} {
         place c$inst $cc [expr {$ox - $w / 2.0}] $ycas
     }
     set top [expr {$ycas + [lindex [size bias_cascode] 1]}]
+    # one well along the row, since some gaps between cascodes are narrower
+    # than the wells' spacing
+    set x0 [lindex [dict get $at cm${p}_w] 1]
+    set x1 [lindex [dict get $at cm${p}_e] 1]
+    lassign [dict get $term bias_cascode_dummy box] bx0 by0 bx1 by1
+    paintbox nwell [expr {$x0 + $bx0}] $ycas [expr {$x1 + $bx1}] $top
     lassign [open_channel $top [lsearch -all -inline -not $outputs vnc]] ch y
 
     # supply lines along both rows, to the rails once they stand
@@ -424,10 +433,10 @@ dict for {net n} $count {
     if {$net in {vdd vss}} continue
     if {$n < 2 && $net ni $ports && $net ni $mim_nets} continue
     if {$net in $mim_nets} {
-        dict set lanes $net [expr {$xss + 2.0 + $east * 1.1}]
+        dict set lanes $net [expr {$xss + 2.0 + $east * 0.9}]
         incr east
     } else {
-        dict set lanes $net [expr {-$xss - 2.0 - $west * 1.1}]
+        dict set lanes $net [expr {-$xss - 2.0 - $west * 0.9}]
         incr west
     }
 }
@@ -460,7 +469,7 @@ foreach ch $channels {
 # The MIMs stand in a column east of the lanes, each top plate on an m4 stub
 # to its lane at a height clear of every channel, each bottom plate east to
 # an m3 bar of its supply; two m4 lines at the foot join the bars to the rails.
-set xe [expr {$xss + 2.0 + $east * 1.1 + 1.5}]
+set xe [expr {$xss + 2.0 + $east * 0.9 + 1.5}]
 set ymim 4.0
 proc clear_of_channels {y0 y1} {
     global channels
