@@ -174,8 +174,10 @@ proc open_channel {y names} {
 # FLOORPLAN AND UNIT WIRING
 # Bottom to top: the long resistors, R_B, the multiplier with its cascodes,
 # two rows of NMOS, two of PMOS, then the PMOS mirror array in pairs of rows.
-# Each row drops to the channel above it, save the multiplier's lower row,
-# which drops to the channel below as well, on its upper tracks.
+# Each row drops on m3 to the channel above it. The multiplier and each pair
+# of the array have a channel between their two rows, which both rows drop
+# to, and the multiplier's lower row drops to the upper tracks of the
+# channel below as well.
 set y 4.0
 
 # LONG RESISTORS
@@ -244,8 +246,8 @@ set xb2 [expr {([lindex [pin_of ca g] 1] + [lindex [pin_of cb2 g] 0]) / 2.0}]
 drop vnc $xb1 0.5 [pin_of cb1 g] [dict get $ch vnc]
 tie_drop ca $xb2 vss $ch
 
-# NMOS ROWS
-# small devices, then the trim switches and the vc diode
+# SMALL DEVICES
+# small NMOS, the trim switches with the vc diode, small PMOS, then xmpq
 set small {
     mvn  bias_column  {g vnc d vnc s rv tie vss}
     mvs  bias_column  {g vnc d vpc s rv2 tie vss}

@@ -27,12 +27,12 @@ proc cellbox {} {
 # UNIT CELLS
 # Gate bars above and below the fingers, joined by a spine west of them with
 # a via to the gate line. Returns the first stripe's x, the pitch and the bars' y.
-proc gate_spine {type w L nf} {
+proc gate_spine {name type w L nf} {
     set he [expr {($nf > 1 && $L < 0.185) ? 0.0925 : $L / 2.0}]
     # Under L = 0.185 the generator spaces fingers as for 0.185, whose half
     # snaps to 0.095 on its grid, so its pitch is 5 nm wider than dx and the
     # spine nears the first stripe. 12 fingers still clear the spacing rule.
-    if {$nf > 12 && $L < 0.185} {error "more than 12 fingers at L = $L"}
+    if {$nf > 12 && $L < 0.185} {error "$name: more than 12 fingers at L = $L"}
     set dx [expr {2 * $he + 0.29}]
     set gpc [expr {$type eq "n" ? 0.275 : 0.32}]
     set yg [expr {$w / 2.0 + $gpc}]
@@ -65,7 +65,7 @@ proc mos_unit {name spec {dummy 0}} {
     sky130::sky130_fd_pr__${type}fet_01v8_draw $p
     lassign [cellbox] bx0 by0 bx1 by1
 
-    lassign [gate_spine $type $w $L $nf] x0 dx yg
+    lassign [gate_spine $name $type $w $L $nf] x0 dx yg
     set xs [expr {$x0 - 0.29}]
 
     # m2 lines across the unit
@@ -126,7 +126,7 @@ proc narrow_unit {name spec} {
     dict set p viagt 100
     sky130::sky130_fd_pr__${type}fet_01v8_draw $p
     lassign [cellbox] bx0 by0 bx1 by1
-    lassign [gate_spine $type $W $L 1] x0 dx yg
+    lassign [gate_spine $name $type $W $L 1] x0 dx yg
     set xl [expr {$x0 - 0.65}]
     set xr [expr {-$xl}]
     set gl [list [expr {$yg - 0.235}] [expr {$yg + 0.165}]]
@@ -145,8 +145,8 @@ proc narrow_unit {name spec} {
     set spad [list [expr {$xl - 1.6}] [expr {$xl - 1.1}] [expr {$yc - 0.25}] [expr {$yc + 0.25}]]
     set dpad [list [expr {$xr + 1.1}] [expr {$xr + 1.6}] [expr {$yc - 0.25}] [expr {$yc + 0.25}]]
     foreach pad [list $spad $dpad] {
-        lassign $pad a b c d
-        paintbox m2 $a $c $b $d
+        lassign $pad px0 px1 py0 py1
+        paintbox m2 $px0 $py0 $px1 $py1
     }
 
     set ring [expr {$by1 - 0.265}]

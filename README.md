@@ -50,7 +50,7 @@ T-match and L-match are lumped bench fixtures with Q = 10 in benches/match/.
 
 The core (gm_pair, quad and load) is drawn by layout/core.tcl, a Magic script
 that places the kit's device generators and routes by hand. `make layout` writes
-build/layout/core.gds and build/layout/ifbuf.gds. The RF pair is interdigitated
+build/layout/core.gds, build/layout/ifbuf.gds and build/layout/bias.gds. The RF pair is interdigitated
 ABBA with dummies, the quad is a common-centroid 2x2 of unit pairs, R_T, R_inj,
 R_L and R_S are interleaved arrays with dummy ends, and the load PMOS and CMFB
 inputs are common centroid. RF and LO routes are mirrored about the centre line
@@ -86,6 +86,28 @@ Extraction puts 52 fF of wiring and finger coupling on out and 19 fF on in. In
 signoff/gaymix.toml the buffers are still schematics, so the 10 fF estimate of
 their output wiring is held in cells/gaymix.sp, and in the benches that write
 the top level out, since a drawn cell holds no wire load.
+
+The bias is drawn by layout/bias.tcl with the same unit cells, and with
+narrow_unit (layout/units.tcl) for the devices under 1.2 um wide. Each row of
+units drops on m3 to an m4 channel above it, and a net on more than one
+channel, a port or a MIM plate takes a vertical m3 lane beyond the rails:
+west, or east for the MIM nets, whose caps stand in a column east of the
+lanes. The K = 4 pair is a common-centroid row xmn2 xmn2 xmn1 xmn2 xmn2 with
+dummy ends, under its cascodes in the same order. The PMOS legs on pg and vpc
+are one array of 67 units of four (or three) fingers, each leg's units spread
+evenly along one sequence that fills four pairs of rows, mirrors under
+cascodes, with dummy ends; the channel between the two rows of a pair holds
+each leg's node under its cascodes, pg and vpc. R_B is one res_high_po array
+of R_L's width, thirteen legs of 0.7 um with dummy ends, joined end to end
+into strings of six and seven. The cell is 195.7 x 311.8 um, most of it
+channels and lanes; vdd and vss are on the m3 rails and the other ports on m3
+lanes at the top edge. Extraction puts 934 fF of wiring on pg and 499 fF on
+vpc. signoff/bias.toml checks DRC, LVS and extraction of the bias alone, with
+one row on its start-up (benches/bias_startup.sp): after vdd ramps of 1 and
+100 us the multiplier's current settles within 5% in 0.283 us at worst
+(ss_cold) on the extracted bias, against 5 us, and in 0.111 us on the
+schematic. That deck and benches/startup.sp share the settle measurement,
+benches/settle.ngs. In signoff/gaymix.toml the bias is still a schematic.
 
 ## Results
 
@@ -205,7 +227,7 @@ have not been made again on this one:
     make          # the layouts, then the mixer bench at the typical corner: gain at codes 3 and 7, supply current
     make test     # unit tests, then signoff run on every configuration in signoff/, then the open items
 
-    make layout   # the core's and the IF buffer's GDS under build/layout
+    make layout   # the core's, the IF buffer's and the bias's GDS under build/layout
     make plots    # the datasheet's curves and rows table, from runs/ and build/signoff/gaymix
 
 `make codes`, `make codes-hot`, `make mismatch-hot`, `make levels`, `make step`,
