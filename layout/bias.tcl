@@ -161,7 +161,7 @@ proc hook_pad {inst pad net ch {side {}}} {
 
 # The tracks of every channel, for the lanes and the MIM stubs. The bias
 # carries under a milliampere, so its tracks are narrower than the core's.
-set pitch 1.0
+set pitch 0.8
 set wide 0.5
 set channels {}
 proc open_channel {y names} {

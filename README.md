@@ -99,12 +99,12 @@ evenly along one sequence that fills four pairs of rows, mirrors under
 cascodes, with dummy ends; the channel between the two rows of a pair holds
 each leg's node under its cascodes, pg and vpc. R_B is one res_high_po array
 of R_L's width, thirteen legs of 0.7 um with dummy ends, joined end to end
-into strings of six and seven. The cell is 195.7 x 311.8 um, most of it
+into strings of six and seven. The cell is 195.7 x 281.0 um, most of it
 channels and lanes; vdd and vss are on the m3 rails and the other ports on m3
-lanes at the top edge. Extraction puts 934 fF of wiring on pg and 499 fF on
+lanes at the top edge. Extraction puts 955 fF of wiring on pg and 507 fF on
 vpc. signoff/bias.toml checks DRC, LVS and extraction of the bias alone, with
 one row on its start-up (benches/bias_startup.sp): after vdd ramps of 1 and
-100 us the multiplier's current settles within 5% in 0.283 us at worst
+100 us the multiplier's current settles within 5% in 0.289 us at worst
 (ss_cold) on the extracted bias, against 5 us, and in 0.111 us on the
 schematic. That deck and benches/startup.sp share the settle measurement,
 benches/settle.ngs. In signoff/gaymix.toml the bias is still a schematic.
