@@ -16,8 +16,8 @@ rt0 t0s trim0 1k
 xdut vdd 0 trim2 trim1 trim0 vg_rf nb_tail v_locm v_cmref nb_cm nb_sf inj2 inj1 inj0 bias
 
 * LOADS AS IN THE MIXER
-* The tail M0 with its drain at the tail's voltage, the CMFB tail's two
-* fingers and the two IF buffers' sinks, whose drains are held there as well
+* The tail M0 has its drain at the tail's voltage, and the CMFB tail's two
+* fingers and the two IF buffers' sinks have theirs there as well.
 vtail tail 0 0.3
 xm0 tail nb_tail 0 0 sky130_fd_pr__nfet_01v8 w=400 l=1 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
 xmcm tail nb_cm 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
