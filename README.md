@@ -51,11 +51,12 @@ T-match and L-match are lumped bench fixtures with Q = 10 in benches/match/.
 
 The core (gm_pair, quad and load) is drawn by layout/core.tcl, a Magic script
 that places the kit's device generators and routes by hand. `make layout` writes
-build/layout/core.gds. The RF pair is interdigitated ABBA with dummies, the quad
-is a common-centroid 2x2 of unit pairs, R_T, R_inj, R_L and R_S are interleaved
-arrays with dummy ends, and the load PMOS and CMFB inputs are common centroid. RF
-and LO routes are mirrored about the centre line at equal lengths (163.3 um for
-rfp and rfn, 91.8 um for lop and lon). The core is 104.3 x 187.5 um.
+build/layout/core.gds, build/layout/ifbuf.gds and build/layout/bias.gds. The RF pair is interdigitated
+ABBA with dummies, the quad is a common-centroid 2x2 of unit pairs, R_T, R_inj,
+R_L and R_S are interleaved arrays with dummy ends, and the load PMOS and CMFB
+inputs are common centroid. RF and LO routes are mirrored about the centre line
+at equal lengths (163.3 um for rfp and rfn, 91.8 um for lop and lon). The core
+is 104.3 x 187.5 um.
 
 ![drawn core](doc/core_layout.png)
 
@@ -72,6 +73,44 @@ The injection legs' ten resistor units and six PMOS sit in a band of their own
 between the RF pair and the quad. The PMOS drains add about 35 fF to xp and to
 xn (137.7 and 140.0 fF in all, build/extracted/core.spice), and the xp and xn
 routes are 170.2 and 175.4 um long.
+
+The IF buffer is drawn by layout/ifbuf.tcl. Its unit cells, placement, channels
+and rails come from layout/units.tcl, which core.tcl sources as well. The
+follower is two 12-finger units side by side above one row of the twelve sink
+fingers, which has a two-finger dummy at each end. Since the dummies close the
+row's ends, the sink's drains rise on m3 to the follower's source, its sources
+to the ring tie and its gate falls to the nb_sf line below the row. The cell is
+35.9 x 14.7 um, with in and nb_sf on m2 at the west edge, out on m2 at the east
+edge, and vdd and vss on the m3 rails. signoff/ifbuf.toml checks DRC, LVS and
+extraction of the buffer alone, with one row on its gain into the IF load
+(benches/ifbuf_gain.sp), at least -3 dB against the budget's -2.5 dB. The gain
+is -2.30 dB at worst after extraction (ss_hot) and -2.27 dB on the schematic.
+Extraction puts 52 fF of wiring and finger coupling on out and 19 fF on in. In
+signoff/gaymix.toml the buffers are still schematics, so the 10 fF estimate of
+their output wiring is held in cells/gaymix.sp, and in the benches that write
+the top level out, since a drawn cell holds no wire load.
+
+The bias is drawn by layout/bias.tcl with the same unit cells, and with
+narrow_unit (layout/units.tcl) for the devices under 1.2 um wide. Each row of
+units drops on m3 to an m4 channel above it, and a net on more than one
+channel, a port or a MIM plate takes a vertical m3 lane beyond the rails:
+west, or east for the MIM nets, whose caps stand in a column east of the
+lanes. The K = 4 pair is a common-centroid row xmn2 xmn2 xmn1 xmn2 xmn2 with
+dummy ends, under its cascodes in the same order. The PMOS legs on pg and vpc
+are one array of 67 units of four (or three) fingers, each leg's units spread
+evenly along one sequence that fills four pairs of rows, mirrors under
+cascodes, with dummy ends; the channel between the two rows of a pair holds
+each leg's node under its cascodes, pg and vpc. R_B is one res_high_po array
+of R_L's width, thirteen legs of 0.7 um with dummy ends, joined end to end
+into strings of six and seven. The cell is 195.7 x 281.0 um, most of it
+channels and lanes; vdd and vss are on the m3 rails and the other ports on m3
+lanes at the top edge. Extraction puts 955 fF of wiring on pg and 507 fF on
+vpc. signoff/bias.toml checks DRC, LVS and extraction of the bias alone, with
+one row on its start-up (benches/bias_startup.sp): after vdd ramps of 1 and
+100 us the multiplier's current settles within 5% in 0.289 us at worst
+(ss_cold) on the extracted bias, against 5 us, and in 0.111 us on the
+schematic. That deck and benches/startup.sp share the settle measurement,
+benches/settle.ngs. In signoff/gaymix.toml the bias is still a schematic.
 
 ## Results
 
@@ -204,10 +243,10 @@ legs) and have not been made again on this one:
 
 ## Commands
 
-    make          # the core's layout, then the mixer bench at the typical corner: gain at codes 3 and 7, supply current
+    make          # the layouts, then the mixer bench at the typical corner: gain at codes 3 and 7, supply current
     make test     # unit tests, then signoff run on every configuration in signoff/, then the open items
 
-    make layout   # the core's GDS under build/layout
+    make layout   # the core's, the IF buffer's and the bias's GDS under build/layout
     make plots    # the datasheet's curves and rows table, from runs/ and build/signoff/gaymix
 
 `make codes`, `make codes-hot`, `make mismatch-hot`, `make levels`, `make step`,
