@@ -123,6 +123,12 @@ signoff/pending. signoff's own table words every status as "on the schematic";
 the core there is extracted, which its notes confirm (a `tool:` row in the open
 list). The schematic core column is from runs/schematic.txt (`signoff sim
 --schematic` of the same commit).
+The clean-clone `.ci/run` of feb383c, which adds the drawn bias and IF buffer
+with their own configurations, passed in about 26 minutes on 8 cores with 291
+ngspice runs of 8165 s. signoff/core.toml, signoff/bias.toml and
+signoff/ifbuf.toml signed off (SIGNOFF PASS), and the gaymix rows were the same
+as in the run of 7de375e to their sixth figure (one start-up time differs in
+its seventh).
 
 | Row | Limit | Extracted core, worst, where | Extracted, tt | Schematic core, worst | Status |
 |---|---|---|---|---|---|
