@@ -74,11 +74,11 @@ xsat_n satd_n satg_n sats_n vdd sky130_fd_pr__pfet_01v8 w=960 l=0.5 nf=48 ad=139
 * 2 Id/gm over the LO period, which the extraction cannot.
 epairg_p pairg_p 0 rfp 0 1
 epaird_p paird_p 0 xdut.xcore.xp 0 1
-epairs_p pairs_p 0 xdut.xcore.xpair_tail 0 1
-xpair_p paird_p pairg_p pairs_p 0 sky130_fd_pr__nfet_01v8 w=180 l=0.25 nf=36 ad=26.1 as=27.55 pd=190.44 ps=201.02
+epairs pairs 0 xdut.xcore.xpair_tail 0 1
+xpair_p paird_p pairg_p pairs 0 sky130_fd_pr__nfet_01v8 w=180 l=0.25 nf=36 ad=26.1 as=27.55 pd=190.44 ps=201.02
 epairg_n pairg_n 0 rfn 0 1
 epaird_n paird_n 0 xdut.xcore.xn 0 1
-xpair_n paird_n pairg_n pairs_p 0 sky130_fd_pr__nfet_01v8 w=180 l=0.25 nf=36 ad=26.1 as=27.55 pd=190.44 ps=201.02
+xpair_n paird_n pairg_n pairs 0 sky130_fd_pr__nfet_01v8 w=180 l=0.25 nf=36 ad=26.1 as=27.55 pd=190.44 ps=201.02
 
 * Nine IF periods of settling, for the common-mode loop and the bias lines, then
 * the two periods that the figures are read over. make op-settling compares the
@@ -93,22 +93,23 @@ xpair_n paird_n pairg_n pairs_p 0 sky130_fd_pr__nfet_01v8 w=180 l=0.25 nf=36 ad=
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
+set probes = "v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair_tail) v(xdut.xcore.xload_source_p) v(xdut.xcore.xload_source_n) v(ifp) v(ifn) v(vdd) i(vrsref) v(xdut.v_cmref) v(xdut.xcore.xload_pgate) v(xdut.xcore.xload_tail) @m.xsat_p.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_n.msky130_fd_pr__pfet_01v8[vdsat] @m.xpair_p.msky130_fd_pr__nfet_01v8[id] @m.xpair_p.msky130_fd_pr__nfet_01v8[gm] @m.xpair_n.msky130_fd_pr__nfet_01v8[id] @m.xpair_n.msky130_fd_pr__nfet_01v8[gm]"
 run
-wrdata op_code3.txt v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair_tail) v(xdut.xcore.xload_source_p) v(xdut.xcore.xload_source_n) v(ifp) v(ifn) v(vdd) i(vrsref) v(xdut.v_cmref) v(xdut.xcore.xload_pgate) v(xdut.xcore.xload_tail) @m.xsat_p.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_n.msky130_fd_pr__pfet_01v8[vdsat] @m.xpair_p.msky130_fd_pr__nfet_01v8[id] @m.xpair_p.msky130_fd_pr__nfet_01v8[gm] @m.xpair_n.msky130_fd_pr__nfet_01v8[id] @m.xpair_n.msky130_fd_pr__nfet_01v8[gm]
+wrdata op_code3.txt $probes
 alterparam code=0
 reset
 run
-wrdata op_code0.txt v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair_tail) v(xdut.xcore.xload_source_p) v(xdut.xcore.xload_source_n) v(ifp) v(ifn) v(vdd) i(vrsref) v(xdut.v_cmref) v(xdut.xcore.xload_pgate) v(xdut.xcore.xload_tail) @m.xsat_p.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_n.msky130_fd_pr__pfet_01v8[vdsat] @m.xpair_p.msky130_fd_pr__nfet_01v8[id] @m.xpair_p.msky130_fd_pr__nfet_01v8[gm] @m.xpair_n.msky130_fd_pr__nfet_01v8[id] @m.xpair_n.msky130_fd_pr__nfet_01v8[gm]
+wrdata op_code0.txt $probes
 alterparam code=7
 reset
 run
-wrdata op_code7.txt v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair_tail) v(xdut.xcore.xload_source_p) v(xdut.xcore.xload_source_n) v(ifp) v(ifn) v(vdd) i(vrsref) v(xdut.v_cmref) v(xdut.xcore.xload_pgate) v(xdut.xcore.xload_tail) @m.xsat_p.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_n.msky130_fd_pr__pfet_01v8[vdsat] @m.xpair_p.msky130_fd_pr__nfet_01v8[id] @m.xpair_p.msky130_fd_pr__nfet_01v8[gm] @m.xpair_n.msky130_fd_pr__nfet_01v8[id] @m.xpair_n.msky130_fd_pr__nfet_01v8[gm]
+wrdata op_code7.txt $probes
 
 * LO 1 DB UP, CODE 3
 alterparam code=3
 alterparam lo_amp=0.5018
 reset
 run
-wrdata op_code3_lo1db.txt v(lop) v(lon) v(xdut.op) v(xdut.on) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xpair_tail) v(xdut.xcore.xload_source_p) v(xdut.xcore.xload_source_n) v(ifp) v(ifn) v(vdd) i(vrsref) v(xdut.v_cmref) v(xdut.xcore.xload_pgate) v(xdut.xcore.xload_tail) @m.xsat_p.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_n.msky130_fd_pr__pfet_01v8[vdsat] @m.xpair_p.msky130_fd_pr__nfet_01v8[id] @m.xpair_p.msky130_fd_pr__nfet_01v8[gm] @m.xpair_n.msky130_fd_pr__nfet_01v8[id] @m.xpair_n.msky130_fd_pr__nfet_01v8[gm]
+wrdata op_code3_lo1db.txt $probes
 .endc
 .end

@@ -1,11 +1,9 @@
 """Conversion gain at code 3 at the nominal LO drive and at a lower one, from the run folders of signoff sim --at lo_amp."""
 
 import math
-import re
 import sys
-from pathlib import Path
 
-from gaymix.samples import SampleError, figure
+from gaymix.samples import SampleError, figure, runs_by_value
 
 LIMIT_DB = 0.5
 SOURCE_OHMS = 100.0  # two 50 ohm sources in antiphase
@@ -25,16 +23,10 @@ def available_dbm(amplitude):
 
 def compare(folder, nominal, reduced):
     """(corner, gain at nominal, gain at reduced) of each corner run at both amplitudes, in dB."""
-    folder = Path(folder)
-    if not folder.is_dir():
-        raise DriveError(f"{folder}: no such folder")
-    places = {}
-    for path in folder.iterdir():
-        match = re.fullmatch(r"(\w+?)_lo_amp_(\S+)", path.name)
-        if match and path.is_dir():
-            places.setdefault(match[1], {})[match[2]] = path
-    if not places:
-        raise DriveError(f"{folder}: no run folder at any lo_amp")
+    try:
+        places = runs_by_value(folder, "lo_amp")
+    except SampleError as error:
+        raise DriveError(str(error)) from None
 
     rows = []
     for corner, runs in sorted(places.items()):

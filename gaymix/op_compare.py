@@ -1,26 +1,20 @@
 """Op figures at two values of one deck parameter, corner by corner, from the run folders of signoff sim --at."""
 
-import re
 import sys
-from pathlib import Path
 
 from gaymix.bench import largest_changes, op_figures
+from gaymix.samples import SampleError, runs_by_value
 
 BOUND_MV = 1.0
 BOUND_UA = 10.0
 
 
 def compare(folder, parameter, value, reference):
-    """(corner, (mV, name), (uA, name)) of each corner run at both values."""
-    # a place is the corner with any further sweep, such as ss_cold_tsettle_34n_vdd_1.71
-    places = {}
-    for path in Path(folder).iterdir():
-        match = re.fullmatch(rf"(\w+?)_{re.escape(parameter)}_([^_]+)((?:_[a-z]+_[^_]+)*)", path.name)
-        if match and path.is_dir():
-            place = match[1] + match[3].replace("_vdd_", " vdd=")
-            places.setdefault(place, {})[match[2]] = path
-    if not places:
-        raise SystemExit(f"{folder}: no run folder at any {parameter}")
+    """(place, (mV, name), (uA, name)) of each place run at both values."""
+    try:
+        places = runs_by_value(folder, parameter)
+    except SampleError as error:
+        raise SystemExit(str(error)) from None
 
     rows = []
     for corner, runs in sorted(places.items()):

@@ -35,6 +35,25 @@ def summary(values):
     return mean, deviation
 
 
+def runs_by_value(folder, parameter):
+    """{place: {value: run folder}} of the run folders that signoff sim --at parameter=... writes.
+
+    A place is the corner with any further sweep in the folder's name, such as
+    ss_cold vdd=1.71 for ss_cold_tsettle_34n_vdd_1.71.
+    """
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise SampleError(f"{folder}: no such folder")
+    places = {}
+    for path in folder.iterdir():
+        match = re.fullmatch(rf"(\w+?)_{re.escape(parameter)}_([^_]+)((?:_[a-z]+_[^_]+)*)", path.name)
+        if match and path.is_dir():
+            places.setdefault(match[1] + match[3].replace("_vdd_", " vdd="), {})[match[2]] = path
+    if not places:
+        raise SampleError(f"{folder}: no run folder at any {parameter}")
+    return places
+
+
 def sample_values(folder, name, count):
     """The figure from each run folder below folder, which must hold exactly count runs."""
     folder = Path(folder)
