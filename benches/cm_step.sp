@@ -1,6 +1,7 @@
 GAYMIX common-mode feedback, step of common-mode current into op and on
 .include ../cells/core.sp
 .include ../cells/gaymix.sp
+.include ../cells/route.sp
 .include match/t_match.sp
 .include match/l_match.sp
 

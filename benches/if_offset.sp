@@ -1,6 +1,7 @@
 GAYMIX if_offset: untrimmed DC offset at the IF outputs, LO running and RF idle
 .include ../cells/core.sp
 .include ../cells/gaymix.sp
+.include ../cells/route.sp
 .include match/t_match.sp
 .include match/l_match.sp
 

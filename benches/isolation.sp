@@ -1,6 +1,7 @@
 GAYMIX isolation: LO power reaching the RF sources, LO running and RF idle
 .include ../cells/core.sp
 .include ../cells/gaymix.sp
+.include ../cells/route.sp
 .include match/t_match.sp
 .include match/l_match.sp
 

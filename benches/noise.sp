@@ -1,6 +1,7 @@
 GAYMIX noise: DSB noise figure estimate from .noise in each held LO state
 .include ../cells/core.sp
 .include ../cells/gaymix.sp
+.include ../cells/route.sp
 .include match/t_match.sp
 .include match/l_match.sp
 

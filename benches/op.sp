@@ -1,6 +1,7 @@
 GAYMIX operating point with the LO running, at codes 3, 0 and 7, and with the LO 1 dB up
 .include ../cells/core.sp
 .include ../cells/gaymix.sp
+.include ../cells/route.sp
 .include match/t_match.sp
 .include match/l_match.sp
 

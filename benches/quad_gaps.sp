@@ -1,6 +1,7 @@
 GAYMIX quad current over the LO period, code 3, schematic netlist only
 .include ../cells/core.sp
 .include ../cells/gaymix.sp
+.include ../cells/route.sp
 .include match/t_match.sp
 .include match/l_match.sp
 

@@ -1,6 +1,7 @@
 GAYMIX s11: RF input match across band 1, LO held in each switching state
 .include ../cells/core.sp
 .include ../cells/gaymix.sp
+.include ../cells/route.sp
 .include match/t_match.sp
 .include match/l_match.sp
 

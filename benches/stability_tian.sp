@@ -1,6 +1,7 @@
 GAYMIX common-mode feedback loop gain by Tian's method, beside the voltage injection
 .include ../cells/core.sp
 .include ../cells/gaymix.sp
+.include ../cells/route.sp
 .include match/t_match.sp
 .include match/l_match.sp
 

@@ -1,6 +1,7 @@
 GAYMIX start-up: bias current after supply ramps of 1 us and 100 us
 .include ../cells/core.sp
 .include ../cells/gaymix.sp
+.include ../cells/route.sp
 .include match/t_match.sp
 .include match/l_match.sp
 

@@ -4,16 +4,5 @@ xcore vdd vss rfp rfn lop lon op on vg_rf nb_tail v_locm v_cmref nb_cm cm_s cm_s
 xbias vdd vss trim2 trim1 trim0 vg_rf nb_tail v_locm v_cmref nb_cm nb_sf inj2 inj1 inj0 bias
 xbufp vdd vss op ifp nb_sf ifbuf
 xbufn vdd vss on ifn nb_sf ifbuf
-
-* WIRE LOADS (estimates)
-* bias lines across the block
-cw_vgrf vg_rf vss 10f
-cw_nbt nb_tail vss 10f
-cw_locm v_locm vss 10f
-cw_ifp ifp vss 15f
-cw_ifn ifn vss 15f
-* the IF buffers' own output wiring, held here while the buffers are
-* simulated from their schematic, since a drawn cell holds no wire load
-cw_bufp ifp vss 10f
-cw_bufn ifn vss 10f
+xroute vss vg_rf nb_tail v_locm op on ifp ifn route
 .ends gaymix

@@ -19,12 +19,12 @@ def netlist(tmp_path, text):
 
 def test_leaf_netlist_keeps_the_levels_above(tmp_path):
     cells = netlist(tmp_path, ".subckt gm_pair a b\n.ends\n.subckt bias a b\n.ends\n")
-    assert includes(deck.mixer_body(cells)) == ["core.sp", "gaymix.sp", "t_match.sp", "l_match.sp"]
+    assert includes(deck.mixer_body(cells)) == ["core.sp", "gaymix.sp", "route.sp", "t_match.sp", "l_match.sp"]
 
 
 def test_drawn_core_is_not_included_twice(tmp_path):
     cells = netlist(tmp_path, ".subckt CORE vdd vss\n.ends\n.subckt ifbuf a b\n.ends\n")
-    assert includes(deck.mixer_body(cells)) == ["gaymix.sp", "t_match.sp", "l_match.sp"]
+    assert includes(deck.mixer_body(cells)) == ["gaymix.sp", "route.sp", "t_match.sp", "l_match.sp"]
 
 
 def test_definitions_behind_an_include_count(tmp_path):

@@ -1,6 +1,7 @@
 GAYMIX model: conversion transconductance of gm_pair and quad with the real LO, op and on shorted
 .include ../../cells/core.sp
 .include ../../cells/gaymix.sp
+.include ../../cells/route.sp
 .include ../match/t_match.sp
 .include ../match/l_match.sp
 

@@ -1,6 +1,7 @@
 GAYMIX model: output impedance of the load with the core attached, and the IF buffers' gain
 .include ../../cells/core.sp
 .include ../../cells/gaymix.sp
+.include ../../cells/route.sp
 .include ../match/t_match.sp
 .include ../match/l_match.sp
 
