@@ -37,24 +37,32 @@ clp ifp 0 200f
 rln ifn 0 1k
 cln ifn 0 200f
 
+* DEVICE COPIES
+* An extracted netlist renumbers its devices, so xmn1 and the start-up device
+* xmss are read from copies whose terminals follow theirs through VCVS.
+en1d n1d 0 xdut.xbias.s1 0 1
+en1g n1g 0 xdut.xbias.n1 0 1
+xn1 n1d n1g 0 0 sky130_fd_pr__nfet_01v8 w=6.16 l=0.5 nf=2 ad=0.8932 as=1.7864 pd=6.74 ps=13.48
+essd ssd 0 xdut.xbias.pg 0 1
+essg ssg 0 xdut.xbias.su 0 1
+xss ssd ssg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 .nodeset v(xdut.xbias.n1)=0.85 v(xdut.xbias.pg)=0.55 v(xdut.xbias.su)=0
-* The start-up device's current is taken as xmp2's less xmn2's, the only other
-* path out of pg, so the deck still runs on a bias without one.
-.save i(vsup) @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmn2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[id]
+.save i(vsup) @m.xn1.msky130_fd_pr__nfet_01v8[id] @m.xss.msky130_fd_pr__nfet_01v8[id]
 
 .control
 * DESIGN POINT
 op
-let ib_op_ua = @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]*1e6
+let ib_op_ua = @m.xn1.msky130_fd_pr__nfet_01v8[id]*1e6
 let idd_op_ma = -i(vsup)*1e3
-set ib_op = "$&@m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]"
+set ib_op = "$&@m.xn1.msky130_fd_pr__nfet_01v8[id]"
 echo "ib_op_ua = $&ib_op_ua"
 echo "idd_op_ma = $&idd_op_ma"
 
 * 1 US RAMP
 tran 5n 7u 0 20n uic
-  let ib = @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
-  let ist = abs(@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[id]) - abs(@m.xdut.xbias.xmn2.msky130_fd_pr__nfet_01v8[id])
+  let ib = @m.xn1.msky130_fd_pr__nfet_01v8[id]
+  let ist = @m.xss.msky130_fd_pr__nfet_01v8[id]
   set ramp = 1e-6
   source $ROOT/benches/settle.ngs
   set s_fast = "$settle_us"
@@ -63,8 +71,8 @@ tran 5n 7u 0 20n uic
 alterparam tramp=100u
 reset
 tran 100n 106u 0 200n uic
-  let ib = @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
-  let ist = abs(@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[id]) - abs(@m.xdut.xbias.xmn2.msky130_fd_pr__nfet_01v8[id])
+  let ib = @m.xn1.msky130_fd_pr__nfet_01v8[id]
+  let ist = @m.xss.msky130_fd_pr__nfet_01v8[id]
   set ramp = 100e-6
   source $ROOT/benches/settle.ngs
   set s_slow = "$settle_us"
