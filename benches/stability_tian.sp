@@ -16,13 +16,7 @@ xcore vdd 0 rf_p rf_n lo_p lo_n op on vg_rf nb_tail v_locm v_cmref nb_cm cm_s cm
 xbias vdd 0 trim2 trim1 trim0 vg_rf nb_tail v_locm v_cmref nb_cm nb_sf inj2 inj1 inj0 bias
 xbufp vdd 0 op ifp nb_sf ifbuf
 xbufn vdd 0 on ifn nb_sf ifbuf
-cw_vgrf vg_rf 0 10f
-cw_nbt nb_tail 0 10f
-cw_locm v_locm 0 10f
-cw_ifp ifp 0 15f
-cw_ifn ifn 0 15f
-cw_bufp ifp 0 10f
-cw_bufn ifn 0 10f
+xroute 0 vg_rf nb_tail v_locm op on ifp ifn route
 
 * LOOP BREAK
 * Voltage injection in series, current injection into the R_L midpoint. The
