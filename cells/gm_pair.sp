@@ -14,18 +14,6 @@ xm2 xn rfn tail vss sky130_fd_pr__nfet_01v8 w=180 l=0.25 nf=36 ad=26.1 as=27.55 
 * L = 1 for output resistance; 400 um keeps Vds near 0.3 V at 5.6 mA (code 7)
 xm0 tail nb_tail vss vss sky130_fd_pr__nfet_01v8 w=400 l=1 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
 
-* TERMINATION
-* three 150 ohm legs make each 50 ohm half of the 100 ohm differential load
-xrt1 rfp vg_rf vss sky130_fd_pr__res_high_po w=5.73 l=1.36
-xrt2 rfp vg_rf vss sky130_fd_pr__res_high_po w=5.73 l=1.36
-xrt3 rfp vg_rf vss sky130_fd_pr__res_high_po w=5.73 l=1.36
-xrt4 rfn vg_rf vss sky130_fd_pr__res_high_po w=5.73 l=1.36
-xrt5 rfn vg_rf vss sky130_fd_pr__res_high_po w=5.73 l=1.36
-xrt6 rfn vg_rf vss sky130_fd_pr__res_high_po w=5.73 l=1.36
-
-* centre tap decoupling, about 1.8 pF
-xcg vg_rf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
 * INJECTION
 * Each trim step adds to the pair half its tail step and lands the same
 * current here, so the quad and the load carry one current at every code.
@@ -63,3 +51,17 @@ xri2n1 vdd s2n vss sky130_fd_pr__res_high_po w=1.41 l=2.3
 xri2n2 vdd s2n vss sky130_fd_pr__res_high_po w=1.41 l=2.3
 xmi2n xn inj2 s2n vdd sky130_fd_pr__pfet_01v8 w=84 l=0.25 nf=24 ad=12.18 as=13.195 pd=90.96 ps=98.54
 .ends gm_pair
+
+* RF termination, placed once in front of one pair or of the I/Q pair's two
+.subckt rf_term rfp rfn vg_rf vss
+* three 150 ohm legs make each 50 ohm half of the 100 ohm differential load
+xrt1 rfp vg_rf vss sky130_fd_pr__res_high_po w=5.73 l=1.36
+xrt2 rfp vg_rf vss sky130_fd_pr__res_high_po w=5.73 l=1.36
+xrt3 rfp vg_rf vss sky130_fd_pr__res_high_po w=5.73 l=1.36
+xrt4 rfn vg_rf vss sky130_fd_pr__res_high_po w=5.73 l=1.36
+xrt5 rfn vg_rf vss sky130_fd_pr__res_high_po w=5.73 l=1.36
+xrt6 rfn vg_rf vss sky130_fd_pr__res_high_po w=5.73 l=1.36
+
+* centre tap decoupling, about 1.8 pF
+xcg vg_rf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends rf_term

@@ -16,8 +16,8 @@ POLY_TOLERANCE = 0.05
 # Ordered: the first pattern that matches an instance path names its block
 GROUPS = (
     ("injection", "injection legs (R_inj and their PMOS)", r"xdut\.xcore\.xpair\.x[mr]i\w+"),
-    ("gm_pair", "gm_pair (M0 to M2, R_T)", r"xdut\.xcore\.xpair\..+"),
-    ("quad", "quad (M3 to M6, R_LO)", r"xdut\.xcore\.xquad\..+"),
+    ("gm_pair", "gm_pair (M0 to M2, R_T)", r"xdut\.xcore\.x(pair|term)\..+"),
+    ("quad", "quad (M3 to M6, R_LO)", r"xdut\.xcore\.x(quad|loterm)\..+"),
     ("load_pmos", "load PMOS", r"xdut\.xcore\.xload\.xm[78]"),
     ("load_rs", "load R_S, PMOS degeneration", r"xdut\.xcore\.xload\.xrs\d+"),
     ("load_rl", "load R_L", r"xdut\.xcore\.xload\.xrl\d+"),
