@@ -41,7 +41,7 @@ T-match and L-match are lumped bench fixtures with Q = 10 in benches/match/.
 |---|---|---|
 | vdd, vss | gaymix | supply, 1.71 to 1.89 V |
 | rfp, rfn | gaymix | RF input, 100 ohm differential behind the T-match |
-| lop, lon | gaymix | LO input behind the L-match, 0 dBm available |
+| lop, lon | gaymix | LO input behind the L-match, 0 dBm available for the pair (-3 dBm a side) |
 | ifp, ifn | gaymix | IF outputs, each for 1 kohm and 200 fF |
 | trim2, trim1, trim0 | gaymix | static trim code, tail current I_nom (0.775 + 0.075 code), code 3 nominal |
 | inj2, inj1, inj0 | core, bias | gates of the injection legs' PMOS, at the bias replica's gate when the trim pin is high and at vdd when it is low |

@@ -22,7 +22,7 @@ that `make test` makes unless a record in runs/ is named.
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
 | rfp, rfn | input | RF, 100 ohm differential, behind an off-chip T-match from 2 x 50 ohm |
-| lop, lon | input | LO, 0 dBm available a side, behind an off-chip L-match |
+| lop, lon | input | LO, 0 dBm available from the differential source (-3 dBm from each 50 ohm side), behind an off-chip L-match |
 | ifp, ifn | output | IF, source followers, each for 1 kohm and 200 fF |
 | trim2, trim1, trim0 | input | static trim code; tail current I_nom (0.775 + 0.075 code), code 3 nominal |
 
@@ -33,7 +33,7 @@ that `make test` makes unless a record in runs/ is named.
 | Supply | 1.71 to 1.89 V |
 | Temperature | -40 to 85 C |
 | RF | 3.168 to 3.696 GHz, matched 100 ohm differential source |
-| LO | 3.696 GHz, 0 dBm available from each 50 ohm side |
+| LO | 3.696 GHz, 0 dBm available from the differential source (-3 dBm from each 50 ohm side) |
 | IF load | 1 kohm and 200 fF on each output |
 | Process corners signed off | tt 27 C 1.8 V; ss -40 and 85 C at 1.71 V, res and cap high; ff -40 and 85 C at 1.89 V, res and cap low |
 
@@ -72,9 +72,10 @@ samples there, outside CI, it reaches 0.99 dB below the nominal at the mean
 less 3 sigma (runs/mismatch_hot.txt, make mismatch-hot), so a part at the fast
 corner with unlucky mismatch stands at the edge of the ±1 dB window when hot at
 low supply. The LO range that the part takes: the quad gates stay under 1.95 V
-with the LO 1 dB above 0 dBm (1.92 V at worst, ss_hot 1.89 V), and with the LO
-3 dB under 0 dBm the gain at code 3 falls 0.43 to 0.59 dB (runs/lo_drive.txt,
-make lo-drive; 0.59 dB at ff_hot).
+with the LO 1 dB above 0 dBm at the signed-off corners (1.92 V at worst, ss_hot
+1.89 V). With slow transistors and low passives at 85 C the gates pass 1.95 V
+at 0 dBm. With the LO 3 dB under 0 dBm the gain at code 3 falls 0.43 to
+0.59 dB (runs/lo_drive.txt, make lo-drive; 0.59 dB at ff_hot).
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so it
 is taken from each held LO state's output density and leaves switching noise out.
@@ -121,10 +122,11 @@ and the load carry the same current at every code and corner. The steps are
 0.45 to 0.25 dB at 27 C and 1.8 V at tt (runs/codes.txt, make codes), and at
 ff, 85 C and 1.71 V they keep 0.89 to 0.94 of their 27 C values
 (runs/codes_hot.txt, make codes-hot). A part is trimmed once, at 27 C and 1.8 V, with the LO at 0 dBm
-and the RF at -40 dBm at 3.432 GHz:
+for the pair and the RF at -40 dBm at 3.432 GHz:
 
 1. Set code 3 and measure the conversion gain, the differential IF voltage at
-   264 MHz over the RF voltage at the matched port.
+   264 MHz over the differential RF voltage at 3.432 GHz at the T-match input,
+   the 100 ohm port at which S11 is given (not at rfp and rfn).
 2. If it is below the nominal 8.89 dB, step the code up until the gain reaches
    the nominal, else step it down while the code below still reaches it
    (gaymix.trim.walk_code does this with the measurement as its callback). This
