@@ -359,3 +359,14 @@ ss_cold. The CMFB amplifier's tail node rose with it, and pgate sat only
 0.148 V above the tail (op bench, extracted core), against the 0.2 V row. The
 inputs went from 4/2 to 4/5, which drops the tail node, and pgate then sits
 0.23 V above it (op bench, schematic core, scratch run).
+
+The extracted bias tripled the bench time
+-----------------------------------------
+
+With the bias's layout key in signoff/gaymix.toml, the mixer testbench at tt
+took 221 CPU-seconds against 66 with the bias as a schematic, for 0.001 dB of
+gain (``signoff sim signoff/gaymix.toml mixer --corner tt`` at commit 6849837).
+Magic's extraction keeps every drawn finger of the bias, 693 transistors against
+the schematic's 54, most of them the 67 units of the PMOS mirror array. The
+bias now runs as its schematic in signoff/gaymix.toml, and its extraction is
+signed off alone in signoff/bias.toml.

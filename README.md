@@ -65,9 +65,9 @@ function bar on the extracted core and the planted layout fault. Its bench runs
 the mixer testbench at code 3 alone (benches/mixer_code3.sp). The mixer, IF band
 and code 3 decks include one circuit, benches/mixer_circuit.sp, which the
 command benches read as well. In
-signoff/gaymix.toml the core carries its layout key, so every row runs on the
-extracted core (capacitance only), while bias and ifbuf stay schematics in that
-configuration. The extraction costs 0.86 dB of gain at tt (8.89 against 9.75 dB
+signoff/gaymix.toml the core and the IF buffer carry their layout keys, so every
+row runs on them extracted (capacitance only), while the bias stays a schematic
+in that configuration. The core's extraction costs 0.86 dB of gain at tt (8.89 against 9.75 dB
 on the schematic core, mixer bench; runs/schematic.txt and the sign-off run).
 The injection legs' ten resistor units and six PMOS sit in a band of their own
 between the RF pair and the quad. The PMOS drains add about 35 fF to xp and to
@@ -85,10 +85,10 @@ edge, and vdd and vss on the m3 rails. signoff/ifbuf.toml checks DRC, LVS and
 extraction of the buffer alone, with one row on its gain into the IF load
 (benches/ifbuf_gain.sp), at least -3 dB against the budget's -2.5 dB. The gain
 is -2.30 dB at worst after extraction (ss_hot) and -2.27 dB on the schematic.
-Extraction puts 52 fF of wiring and finger coupling on out and 19 fF on in. In
-signoff/gaymix.toml the buffers are still schematics, so the 10 fF estimate of
-their output wiring is held in cells/gaymix.sp, and in the benches that write
-the top level out, since a drawn cell holds no wire load.
+Extraction puts 52 fF of wiring and finger coupling on out and 19 fF on in.
+A drawn cell holds no wire load, so the wires between the blocks are estimated
+loads in a cell of their own, cells/route.sp, which cells/gaymix.sp and the
+benches that write the top level out place.
 
 The bias is drawn by layout/bias.tcl with the same unit cells, and with
 narrow_unit (layout/units.tcl) for the devices under 1.2 um wide. Each row of
@@ -110,7 +110,12 @@ one row on its start-up (benches/bias_startup.sp): after vdd ramps of 1 and
 100 us the multiplier's current settles within 5% in 0.289 us at worst
 (ss_cold) on the extracted bias, against 5 us, and in 0.111 us on the
 schematic. That deck and benches/startup.sp share the settle measurement,
-benches/settle.ngs. In signoff/gaymix.toml the bias is still a schematic.
+benches/settle.ngs. In signoff/gaymix.toml the bias is a schematic. Its
+extraction keeps every drawn finger, 693 transistors against the schematic's
+54, and with it the mixer testbench at tt took 221 CPU-seconds against 66 for
+0.001 dB of gain (8.8694 against 8.8683 dB, `signoff sim signoff/gaymix.toml
+mixer --corner tt` at commit 6849837, with and without the bias's layout key),
+so every bench would run about three times as long.
 
 ## Results
 
