@@ -114,8 +114,7 @@ benches/settle.ngs. In signoff/gaymix.toml the bias is a schematic. Its
 extraction keeps every drawn finger, 693 transistors against the schematic's
 54, and with it the mixer testbench at tt took 221 CPU-seconds against 66 for
 0.001 dB of gain (8.8694 against 8.8683 dB, `signoff sim signoff/gaymix.toml
-mixer --corner tt` at commit 6849837, with and without the bias's layout key),
-so every bench would run about three times as long.
+mixer --corner tt` at commit 6849837, with and without the bias's layout key).
 
 ## Results
 
