@@ -5,4 +5,9 @@ xbias vdd vss trim2 trim1 trim0 vg_rf nb_tail v_locm v_cmref nb_cm nb_sf inj2 in
 xbufp vdd vss op ifp nb_sf ifbuf
 xbufn vdd vss on ifn nb_sf ifbuf
 xroute vss vg_rf nb_tail v_locm op on ifp ifn route
+
+* the IF buffers' own output wiring, held here while the buffers are
+* simulated from their schematic, since a drawn cell holds no wire load
+cw_bufp ifp vss 10f
+cw_bufn ifn vss 10f
 .ends gaymix

@@ -360,13 +360,17 @@ ss_cold. The CMFB amplifier's tail node rose with it, and pgate sat only
 inputs went from 4/2 to 4/5, which drops the tail node, and pgate then sits
 0.23 V above it (op bench, schematic core, scratch run).
 
-The extracted bias tripled the bench time
------------------------------------------
+The extracted bias and buffers took CI past its simulation budget
+-----------------------------------------------------------------
 
 With the bias's layout key in signoff/gaymix.toml, the mixer testbench at tt
 took 221 CPU-seconds against 66 with the bias as a schematic, for 0.001 dB of
 gain (``signoff sim signoff/gaymix.toml mixer --corner tt`` at commit 6849837).
 Magic's extraction keeps every drawn finger of the bias, 693 transistors against
-the schematic's 54, most of them the 67 units of the PMOS mirror array. The
-bias now runs as its schematic in signoff/gaymix.toml, and its extraction is
-signed off alone in signoff/bias.toml.
+the schematic's 54, most of them the 67 units of the PMOS mirror array. With
+the bias back on its schematic and the IF buffers still extracted (40
+transistors a buffer against 13), the clean-clone CI of 6d9a9dc logged 11629 s
+of ngspice time in 291 runs, against the 10800 s budget. Both now run as
+schematics in signoff/gaymix.toml, with the buffers' 10 fF output wiring
+estimate back in cells/gaymix.sp, and their extractions are signed off alone in
+signoff/bias.toml and signoff/ifbuf.toml.

@@ -65,9 +65,9 @@ function bar on the extracted core and the planted layout fault. Its bench runs
 the mixer testbench at code 3 alone (benches/mixer_code3.sp). The mixer, IF band
 and code 3 decks include one circuit, benches/mixer_circuit.sp, which the
 command benches read as well. In
-signoff/gaymix.toml the core and the IF buffer carry their layout keys, so every
-row runs on them extracted (capacitance only), while the bias stays a schematic
-in that configuration. The core's extraction costs 0.86 dB of gain at tt (8.89 against 9.75 dB
+signoff/gaymix.toml the core carries its layout key, so every row runs on the
+extracted core (capacitance only), while bias and ifbuf stay schematics in that
+configuration. The extraction costs 0.86 dB of gain at tt (8.89 against 9.75 dB
 on the schematic core, mixer bench; runs/schematic.txt and the sign-off run).
 The injection legs' ten resistor units and six PMOS sit in a band of their own
 between the RF pair and the quad. The PMOS drains add about 35 fF to xp and to
@@ -88,7 +88,13 @@ is -2.30 dB at worst after extraction (ss_hot) and -2.27 dB on the schematic.
 Extraction puts 52 fF of wiring and finger coupling on out and 19 fF on in.
 A drawn cell holds no wire load, so the wires between the blocks are estimated
 loads in a cell of their own, cells/route.sp, which cells/gaymix.sp and the
-benches that write the top level out place.
+benches that write the top level out place. In signoff/gaymix.toml the buffers
+are schematics, and cells/gaymix.sp holds a 10 fF estimate of each one's output
+wiring. Their extraction keeps every drawn finger, 40 transistors a buffer
+against the schematic's 13. With it, two runs of the mixer testbench at tt took
+60.0 and 64.5 s against 58.5 and 49.5 s with the schematics, all four side by
+side, and gave 8.8683 against 8.8879 dB (`signoff sim signoff/gaymix.toml mixer
+--corner tt` at commit 6d9a9dc and at the commit that made them schematics).
 
 The bias is drawn by layout/bias.tcl with the same unit cells, and with
 narrow_unit (layout/units.tcl) for the devices under 1.2 um wide. Each row of

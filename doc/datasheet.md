@@ -8,9 +8,8 @@ centre). A 3-bit trim of the RF pair's tail current, chosen once at 27 C and
 supply and temperature. Resistive current injection from the supply into the
 quad's source nodes raises the pair's gm without spending headroom in the quad
 and the load. The core (RF pair, quad and load), the bias and the IF buffer are
-drawn, each with its own sign-off. The mixer's rows run on the extracted core
-and IF buffers with the bias as a schematic. In the sign-off run of 7de375e,
-which the figures below come from, the buffers were schematics as well.
+drawn, each with its own sign-off; the mixer's rows run on the extracted core
+with the bias and the buffers as schematics.
 
 Every figure here names its source: **model** (the Python model fitted at each
 corner, gaymix/model.py), **extracted** (transistors with the drawn core's
